@@ -1,18 +1,24 @@
-* tvc_ramp: cascoded source, steering pair, reset switch and capacitor array
+* tvc_ramp: source, steering pair, ramp and dump cascodes, reset switch and capacitor array
 .subckt tvc_ramp AVDD AVSS VBP VBC GRAMP GDUMP RESET DUMP RAMP
 xsrc AVDD VBP VBC SRC cc_mirror
 
-* cascode
-xk1 CAS VBC SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
-xk2 CAS VBC SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
-xk3 CAS VBC SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
-xk4 CAS VBC SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
-
 * steering pair
-xsr1 RAMP GRAMP CAS AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-xsr2 RAMP GRAMP CAS AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-xsd1 DUMP GDUMP CAS AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-xsd2 DUMP GDUMP CAS AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+xsr1 XR GRAMP SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+xsr2 XR GRAMP SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+xsd1 XD GDUMP SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+xsd2 XD GDUMP SRC AVDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+
+* ramp cascode
+xkr1 RAMP VBC XR AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+xkr2 RAMP VBC XR AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+xkr3 RAMP VBC XR AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+xkr4 RAMP VBC XR AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+
+* dump cascode
+xkd1 DUMP VBC XD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+xkd2 DUMP VBC XD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+xkd3 DUMP VBC XD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+xkd4 DUMP VBC XD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 
 * reset
 xr RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
