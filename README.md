@@ -1,0 +1,54 @@
+# anotile
+
+anotile is a Tcl library that runs inside Magic and tiles hand-drawn leaf cells into layout
+primitives, and a time-to-voltage converter (TVC) channel on SKY130 at 1.2 V built from
+those primitives. The channel converts the time between a start edge and a stop edge into a
+held voltage with a slope of 1.2 mV/ns over a 500 ns range.
+
+The ramp core is built so far: the cascoded source array (cc_mirror), the steering pair, the
+ramp and dump cascodes, the reset switch and the 3.1 pF unit-capacitor array (cap_array),
+together as tvc_ramp. Every other block of the channel is on the pending list.
+
+## Set-up
+
+Two commands do all set-up on a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout from the leaf cells, extracts tvc_ramp, runs the ramp bench at tt and prints its figures |
+| `make check` | runs the unit tests (Tcl under tclsh and under Magic, Python) and then `signoff run signoff/tvc.toml` |
+
+The tools the project needs are Magic, Netgen, ngspice, KLayout, Python 3 with numpy, Tcl
+with tcllib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a
+run of `signoff` whose last line is SIGNOFF PASS is signed off. Until every block is built
+the run ends SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| tcl/anotile | the tiling library, a Tcl package loaded in Magic |
+| leaf | hand-drawn leaf cells, one .mag a cell |
+| layout | Magic Tcl scripts that build each primitive and block |
+| schematic | SPICE subcircuits, one a file, written apart from the layout |
+| bench | Tcl benches, the ngspice pipe driver and the numpy fit |
+| signoff | configurations, locked limits and the pending list |
+| tests | cases written here, fixtures taken from elsewhere, fault patches, unit tests |
+| doc | design review and reports |
+
+## Ramp bench
+
+The ramp bench (bench/ramp.tcl) drives one ngspice session on the extracted tvc_ramp. It
+pulls 3.72 uA out of VBP and 1 uA out of VBC, holds the dump node at the ramp voltage with
+an ideal follower that stands for the buffer, and steers with 1 ns of make-before-break
+overlap. After one warm-up conversion it runs reset, start, delay D and stop for D = 100 ns
+to 500 ns in 10 ns steps and reads the held voltage 150 ns after each stop. bench/fit.py fits
+the regression line and prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| ramp.slope_mv_per_ns | fitted slope |
+| ramp.inl_ns | largest deviation from the regression line over 100 ns to 500 ns, in ns |
+| ramp.dnl | largest error of a 10 ns step, converted to time by the fitted slope, over 10 ns |
+| ramp.slope_droop_pct | slope over 400 ns to 500 ns against the slope over 100 ns to 200 ns |
+| ramp.headroom_v | smallest margin at 1 ns before the 500 ns stop: VSD - VDSAT of the source and the ramp cascode, and 0.15 V - VSD of the ramp switch |
