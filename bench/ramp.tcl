@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench ngspice.tcl]
 source [file join $root bench netlist.tcl]
+source [file join $root bench headroom.tcl]
 
 foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -117,19 +118,13 @@ proc at_probe {session expression} {
 }
 set margins {}
 foreach group {source cascode switch} {
-    set worst {}
+    set found {}
     foreach device [set $group] {
         set vsd [expr {[at_probe $session "v([netlist::node xdut [dict get $device s]])"] - [at_probe $session "v([netlist::node xdut [dict get $device d]])"]}]
-        if {$group eq "switch"} {
-            set margin [expr {0.15 - $vsd}]
-        } else {
-            set margin [expr {$vsd - abs([at_probe $session [netlist::vdsat xdut $device]])}]
-        }
-        if {$worst eq "" || $margin < $worst} {
-            set worst $margin
-        }
+        set vdsat [at_probe $session [netlist::vdsat xdut $device]]
+        lappend found [headroom::margin [expr {$group eq "switch" ? "switch" : "saturated"}] $vsd $vdsat]
     }
-    dict set margins $group $worst
+    dict set margins $group [headroom::least $found]
 }
 ngspice::close $session
 
@@ -138,4 +133,4 @@ puts $fit
 foreach group {source cascode switch} {
     puts [format "headroom_%s_v = %.6g" $group [dict get $margins $group]]
 }
-puts [format "headroom_v = %.6g" [tcl::mathfunc::min {*}[dict values $margins]]]
+puts [format "headroom_v = %.6g" [headroom::least [dict values $margins]]]

@@ -118,3 +118,47 @@ The change costs a second cascode and makes the planted fault cascode_shorted a 
 the ramp cascode's drain and source. With that fault the schematic-level sweep gives a
 droop of 1.30 %, 0.55 % and 1.89 % and an INL of 0.73 ns, 0.32 ns and 0.96 ns at the three
 corners, so the fault is caught by ramp_droop and stays a listed miss against ramp_inl.
+
+Rules for the current reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second reading of the plan gave three cases against the reference and the trim, a part
+that is not built yet. Each holds for the plan, and each adds a rule that tvc_iref and its
+benches must meet when they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Finding
+     - Rule
+   * - R1
+     - The compensation is nulled against a res_xhigh_po that ngspice evaluates without its
+       temperature coefficient. A probe of a 0.69 um by 20 um resistor at tt read 63.075
+       kOhm, 63.074 kOhm and 63.071 kOhm at 0 C, 27 C and 50 C, where the model card's
+       coefficient (-1.47e-3 - 5e-7 times the sheet resistance, about -2470 ppm/C) gives
+       a rise of 6.9 % from 27 C to 0 C. If silicon follows the card, the output
+       current drifts by the same amount and a channel calibrated at 27 C moves by about
+       27 ns at D = 400 ns, against 2 ns, and no trim code corrects a drift.
+     - The ratio of the two reference resistors has a metal option with two settings.
+       One nulls the drift with the resistor as ngspice evaluates it, the other with the
+       card's coefficient emulated through the sheet-resistance parameter. The tempco bench
+       holds each setting to 2 ns under its own resistor model, and the datasheet states
+       which setting the signed-off figures use.
+   * - R2
+     - RTRIM selects a tap of one reference resistor. The two resistors carry currents of
+       opposite temperature coefficient, so a tap on either one changes their ratio and
+       undoes the null. With the tap on the PTAT resistor at Ic = 1.42 the drift is about
+       0.42 / 1.42 x 3300 ppm/C, 980 ppm/C, or 10.6 ns at D = 400 ns from 27 C to 0 C.
+       The CI corners calibrate at Ic = 1.0 and would not show it.
+     - RTRIM switches both reference resistors together, so that each coarse setting
+       keeps their ratio. The tempco bench runs at all four coarse settings in CI.
+   * - R3
+     - The lowest coarse setting does not reach the plan's own fastest slope. Low passives
+       (+35 %) with process at ss (+12 %) give 1.51 times the target, and Ic = 0.84 with
+       fine code 0 scales it by 0.84 x 62 / 78 = 0.668, to 1.0096 of the target, with no
+       room for mismatch (3 %) or supply (1 %).
+     - The lowest coarse setting is Ic = 0.79. The reach becomes 0.79 x 62 / 78 = 0.628,
+       or 1.59 times the target, and its window (0.628 to 0.942) still overlaps the next
+       one (0.795 to 1.192) by about 18 %.
