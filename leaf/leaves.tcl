@@ -1,0 +1,109 @@
+# coordinates in internal units of 5 nm
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc terminal {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+proc begin {name} {
+    load $name -silent
+    select top cell
+    erase
+    select clear
+    box values 0 0 0 0
+}
+
+proc finish {name x1 y1 x2 y2} {
+    property FIXED_BBOX "$x1 $y1 $x2 $y2"
+    select top cell
+    save $name
+}
+
+proc device {kind parameters} {
+    set merged [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters \
+        {guard 0 topc 1 botc 0}]
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw $merged
+}
+
+# One pfet_01v8_lvt finger in a cell 11.2 um high. Whatever its width, the
+# diffusion ends 0.77 um below the top edge, and the source and drain strips run
+# down to 0.43 um above the bottom edge, so every unit has the same terminals.
+proc unit {name width length half dummy} {
+    begin $name
+    device pfet_01v8_lvt [list w $width l $length nf 1]
+    set top [expr {round($width * 100) - 36}]
+    set shift [expr {$top + 154}]
+    set bottom [expr {$shift - 2240}]
+    set inner [expr {round($length * 100) + 6}]
+    set outer [expr {$inner + 46}]
+    set pad [expr {$inner - 10}]
+    rect nwell -$half $bottom $half $shift
+    rect metal1 -$outer [expr {$bottom + 86}] -$inner $top
+    rect metal1 $inner [expr {$bottom + 86}] $outer $top
+    if {$dummy} {
+        rect metal1 -$outer [expr {$top - 64}] $outer [expr {$top + 87}]
+        terminal TIE metal1 -$outer [expr {$bottom + 86}] -$inner $top
+    } else {
+        terminal S metal1 -$outer [expr {$bottom + 86}] -$inner $top
+        terminal D metal1 $inner [expr {$bottom + 86}] $outer $top
+        terminal G metal1 -$pad [expr {$top + 41}] $pad [expr {$top + 87}]
+    }
+    finish $name -$half $bottom $half $shift
+}
+
+unit source_unit 10 8 900 0
+unit source_dummy 10 8 900 1
+unit bias_unit 1 4 500 0
+unit cascode_unit 10 2 300 0
+unit cascode_dummy 10 2 300 1
+
+# two fingers of pfet_01v8_lvt W=5 L=0.35 around one drain, 2.0 x 11.2 um
+begin steer_switch
+device pfet_01v8_lvt {w 5 l 0.35 nf 2}
+rect nwell -200 -1622 200 618
+
+# sources joined under the drain, gates joined over it
+rect metal1 -151 -680 -105 -536
+rect metal1 105 -680 151 -536
+rect metal1 -151 -680 151 -630
+rect metal1 -95 505 95 551
+terminal S metal1 -151 -680 151 -630
+terminal D metal1 -23 -536 23 464
+terminal G metal1 -95 505 95 551
+finish steer_switch -200 -1622 200 618
+
+# nfet_01v8_lvt W=2 L=0.35, 1.2 x 3.2 um
+begin reset_switch
+device nfet_01v8_lvt {w 2 l 0.35 nf 1}
+rect metal1 -70 201 70 247
+terminal S metal1 -87 -231 -41 169
+terminal D metal1 41 -231 87 169
+terminal G metal1 -70 201 70 247
+finish reset_switch -120 -317 120 323
+
+# cap_mim_m3_1 6.92 x 6.92 um, 8.0 um pitch, bottom plate on metal3 over the whole cell
+foreach name {cap_unit cap_dummy} {
+    begin $name
+    rect metal3 0 0 1600 1600
+    rect mimcap 108 108 1492 1492
+    rect mimcc 148 148 1452 1452
+    rect metal4 147 147 1453 1453
+
+    # dummy: top plate down to the bottom plate below the cap
+    if {$name eq "cap_dummy"} {
+        rect metal4 767 11 833 160
+        rect via3 768 12 832 76
+    }
+    terminal TOP metal4 147 147 1453 1453
+    terminal BOTTOM metal3 0 0 1600 1600
+    finish $name 0 0 1600 1600
+}
+
+quit -noprompt
