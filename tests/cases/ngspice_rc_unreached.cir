@@ -1,0 +1,7 @@
+rc step whose measure cannot be reached
+vin in 0 pulse(0 1 10n 1p 1p 100n 200n)
+rseries in out 1k
+cload out 0 1p
+.tran 1p 20n 0 10p
+.meas tran overshoot trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1
+.end
