@@ -4,7 +4,7 @@ package require anotile
 path search [concat [list [file join $layout .. leaf]] [path search]]
 
 foreach cell {cap_array cc_mirror tvc_ramp} {
-    if {[catch {source [file join $layout $cell.tcl]} message]} {
+    if {[catch {apply {{file} {source $file}} [file join $layout $cell.tcl]} message]} {
         puts stderr "build: $cell: $message"
         exit 1
     }

@@ -1,6 +1,7 @@
 # spares: "open" ties the two spare top plates to AVSS, "top" joins them to TOP
-if {![info exists spares]} {
-    set spares open
+set spares open
+if {[info exists ::spares]} {
+    set spares $::spares
 }
 if {$spares ni {open top}} {
     error "cap_array: spares must be open or top, not '$spares'"
@@ -53,7 +54,7 @@ set columns [string length [lindex [dict get $array rows] 0]]
 set row [expr {$rows / 2}]
 lassign [dict get [anotile::cell $array $row [expr {$columns - 2}]] box] x1 y1 x2 y2
 set ym [expr {($y1 + $y2) / 2.0}]
-anotile::port TOP m4 [expr {$x1 - $bar}] [expr {$ym - $bar / 2}] [expr {$x1 + $bar}] [expr {$ym + $bar / 2}] 1
+anotile::port TOP m4 [expr {$x1 - $bar}] [expr {$ym - 0.7}] [expr {$x1 + $bar}] [expr {$ym + 0.7}] 1
 
 lassign [dict get $array box] left bottom right top
 anotile::port AVSS m3 $left $bottom [expr {$left + 1.0}] [expr {$bottom + 1.0}] 2 ground

@@ -171,6 +171,8 @@ proc anotile::place {pattern map args} {
         }
     }
     lassign [dict get $options -at] x0 y0
+    set x0 [expr {double($x0)}]
+    set y0 [expr {double($y0)}]
     set prefix [dict get $options -name]
 
     if {[llength $map] % 2 != 0} {
@@ -261,7 +263,8 @@ proc anotile::terminal {array row column name} {
     }
     lassign [dict get $data terminals $name] layer x1 y1 x2 y2
     lassign [dict get $cell offset] dx dy
-    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    return [list $layer {*}[scaled [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+        [expr {$x2 + $dx}] [expr {$y2 + $dy}]] 1.0]]
 }
 
 # wiring
