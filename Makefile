@@ -22,5 +22,10 @@ test:
 check: layout
 	bash tests/run.sh
 
+# leaf cells from the kit's device generators; the .mag files are committed
+.PHONY: leaves
+leaves:
+	cd leaf && $(MAGIC) leaves.tcl </dev/null
+
 clean:
 	rm -rf build

@@ -140,7 +140,7 @@ anotile::bus m2 $y(dump,DRAIN) $track_width $drain_left(dump) $edge
 anotile::bus m2 $y(ramp,GATE) $track_width [expr {$gate_x(ramp) - 0.25}] $edge
 anotile::bus m2 $y(dump,GATE) $track_width [expr {$gate_x(dump) - 0.25}] $edge
 
-# the ramp cascode's source and drain tracks run side by side over its units
+# switch drains, named for the bench
 anotile::label XR m2 [expr {$drain_right(ramp) - 0.5}] [expr {$y(ramp,SWITCH) - 0.25}] $drain_right(ramp) [expr {$y(ramp,SWITCH) + 0.25}]
 anotile::label XD m2 [expr {$drain_right(dump) - 0.5}] [expr {$y(dump,SWITCH) - 0.25}] $drain_right(dump) [expr {$y(dump,SWITCH) + 0.25}]
 
