@@ -123,42 +123,73 @@ Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A second reading of the plan gave three cases against the reference and the trim, a part
-that is not built yet. Each holds for the plan, and each adds a rule that tvc_iref and its
-benches must meet when they are built.
+that is not built yet. Each holds for the plan. A reviewer who had no part in the rules
+checked each case and rule with probes on an idealised reference core (an nfet_01v8_lvt
+10/2 um VGS branch at 1 uA, a beta-multiplier PTAT branch with N = 8, both resistors in
+res_xhigh_po 0.69 um wide) at tt, ss and ff. The rules below are the ones that stand after
+that review, and tvc_iref and its benches must meet them when they are built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 55
+   :widths: 5 35 35 25
 
    * - Case
      - Finding
      - Rule
+     - Review
    * - R1
      - The compensation is nulled against a res_xhigh_po that ngspice evaluates without its
        temperature coefficient. A probe of a 0.69 um by 20 um resistor at tt read 63.075
        kOhm, 63.074 kOhm and 63.071 kOhm at 0 C, 27 C and 50 C, where the model card's
-       coefficient (-1.47e-3 - 5e-7 times the sheet resistance, about -2470 ppm/C) gives
-       a rise of 6.9 % from 27 C to 0 C. If silicon follows the card, the output
-       current drifts by the same amount and a channel calibrated at 27 C moves by about
-       27 ns at D = 400 ns, against 2 ns, and no trim code corrects a drift.
-     - The ratio of the two reference resistors has a metal option with two settings.
-       One nulls the drift with the resistor as ngspice evaluates it, the other with the
-       card's coefficient emulated through the sheet-resistance parameter. The tempco bench
-       holds each setting to 2 ns under its own resistor model, and the datasheet states
-       which setting the signed-off figures use.
+       coefficient (tc1 = -1.47e-3 - 5e-7 times the sheet resistance of 2000 Ohm/sq, or
+       -2.47e-3/C, tc2 = 2.7e-6) gives a rise of 6.9 % from 27 C to 0 C. If silicon
+       follows the card, a channel calibrated at 27 C moves by about 27 ns at D = 400 ns,
+       against 2 ns, and no trim code corrects a drift.
+     - Open. No rule is adopted yet. Any metal option on the resistor ratio is adopted
+       only for a setting shown to hold temp_shift under its own resistor model at all
+       three CI corners.
+     - The case holds: the core nulled for ngspice shifted by -27.6 ns and +26.3 ns at
+       tt under the card. The proposed second setting fails: with the card, the VGS branch
+       itself rises by 930 to 1120 ppm/C, because a device inside the 0.45 V to 0.5 V
+       budget has a VGS coefficient (-1450 to -2200 ppm/C) smaller than the resistor's,
+       and even no PTAT share at all leaves -9.9 ns to -12.6 ns. A wider device at 0.40 V
+       nulls at tt but leaves 2.7 ns to 3.4 ns at ss and ff. res_high_po keeps its
+       coefficient in ngspice but is not among the project's devices.
    * - R2
      - RTRIM selects a tap of one reference resistor. The two resistors carry currents of
        opposite temperature coefficient, so a tap on either one changes their ratio and
-       undoes the null. With the tap on the PTAT resistor at Ic = 1.42 the drift is about
-       0.42 / 1.42 x 3300 ppm/C, 980 ppm/C, or 10.6 ns at D = 400 ns from 27 C to 0 C.
-       The CI corners calibrate at Ic = 1.0 and would not show it.
-     - RTRIM switches both reference resistors together, so that each coarse setting
-       keeps their ratio. The tempco bench runs at all four coarse settings in CI.
+       undoes the null. The review probe gave 6.4 ns to 6.8 ns at D = 400 ns from 27 C to
+       0 C with the tap on the PTAT resistor at Ic = 1.42, and 3.9 ns to 4.6 ns with the
+       tap on the other one. The CI corners calibrate at Ic = 1.0 and would not show it.
+     - RTRIM switches both reference resistors together, so that each coarse setting keeps
+       their ratio. Both strings are built from the same unit with proportional tap counts,
+       so that the heads, which keep their coefficient, take the same share of each. The
+       switches sit at the ground end, every setting goes through one switch, and each
+       switch is sized in inverse proportion to its resistor. The tap counts are set by the
+       simulated current ratio, not the resistance ratio. The tempco bench runs at all four
+       coarse settings in CI.
+     - Accepted with these changes. With both resistors tapped the worst shift was 0.99 ns
+       at Ic = 1.42 against 0.61 ns at Ic = 1.0. Taps drawn as 1/Ic of the resistance gave
+       currents of 0.773, 1.0, 1.21 and 1.468.
    * - R3
      - The lowest coarse setting does not reach the plan's own fastest slope. Low passives
        (+35 %) with process at ss (+12 %) give 1.51 times the target, and Ic = 0.84 with
        fine code 0 scales it by 0.84 x 62 / 78 = 0.668, to 1.0096 of the target, with no
        room for mismatch (3 %) or supply (1 %).
-     - The lowest coarse setting is Ic = 0.79. The reach becomes 0.79 x 62 / 78 = 0.628,
-       or 1.59 times the target, and its window (0.628 to 0.942) still overlaps the next
-       one (0.795 to 1.192) by about 18 %.
+     - The lowest coarse setting is Ic = 0.77, which reaches 1.63 times the target, with
+       windows of 1.09 to 1.63, 0.84 to 1.26, 0.71 to 1.06 and 0.59 to 0.89 times the
+       target and no gap. The calibration cases include an untrimmed slope of 1.61 times
+       the target.
+     - Accepted with a change. At 0.79, as first proposed, the fast stack (1.35 x 1.12 x
+       1.03 x 1.01 = 1.573) leaves 1.2 % of reach, and none with the kit's 13.6 % MIM
+       step. At 0.77 the overlap with the next window is 15.5 %, below the plan's 20 %.
+
+The reviewer also found three hazards for the tempco bench's emulation of the card's
+coefficient, which the bench must avoid. The kit's sheet-resistance parameter holds a
+GAUSS term, and a later .param or alterparam of that name is then ignored without a
+message, so the bench substitutes a copy of the parameter file with a plain value. A
+reset restores the header's temperature, so the bench sets it again after every reset.
+The factor follows the card's own form from the corner's base sheet resistance, and the
+resistor probe first asserts that the body is flat, so that a kit that someday evaluates
+the coefficient is not counted twice. The kit models cap_mim_m3_1 with no temperature
+coefficient, and the datasheet will say so.
