@@ -32,9 +32,9 @@ proc device {kind parameters} {
     sky130::sky130_fd_pr__${kind}_draw $merged
 }
 
-# One pfet_01v8_lvt finger in a cell 11.2 um high. Whatever its width, the
+# one pfet_01v8_lvt finger in a cell 11.2 um high; whatever its width, the
 # diffusion ends 0.77 um below the top edge, and the source and drain strips run
-# down to 0.43 um above the bottom edge, so every unit has the same terminals.
+# down to 0.43 um above the bottom edge, so every unit has the same terminals
 proc unit {name width length half dummy} {
     begin $name
     device pfet_01v8_lvt [list w $width l $length nf 1]

@@ -161,8 +161,8 @@ proc anotile::surround {pattern letter} {
     return [join $result \n]
 }
 
-# Rows run from the top line of the pattern down, and the lower-left corner of
-# the array lands on -at. Everything is checked before the first cell is placed.
+# rows run from the top line of the pattern down, and the lower-left corner of
+# the array lands on -at; everything is checked before the first cell is placed
 proc anotile::place {pattern map args} {
     set options [dict merge {-at {0 0} -name cell} $args]
     foreach key [dict keys $options] {
@@ -310,8 +310,8 @@ proc anotile::via {from to x y} {
     }
 }
 
-# Via from a terminal up to a metal at height y (the terminal's middle if y is
-# empty), on the terminal's vertical centre line; returns the point.
+# via from a terminal up to a metal at height y (the terminal's middle if y is
+# empty), on the centre line of the terminal; returns the point
 proc anotile::connect {array row column name to {y ""}} {
     lassign [terminal $array $row $column $name] layer x1 y1 x2 y2
     set metal [dict get {metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5 locali li} $layer]
@@ -331,8 +331,8 @@ proc anotile::well {x1 y1 x2 y2} {
     paint_box nwell $x1 $y1 $x2 $y2
 }
 
-# A closed tap ring with its outer edge on the given box: tap, contacts, li and
-# metal1 on every side. An n-tap ring also gets n-well over all it encloses.
+# a closed tap ring with its outer edge on the given box: tap, contacts, li and
+# metal1 on every side; an n-tap ring also gets n-well over all it encloses
 proc anotile::tap_ring {kind x1 y1 x2 y2} {
     variable ring_width
     variable ring_contact
