@@ -35,7 +35,7 @@ proc step {listName time level} {
 }
 
 set reset [list 0 $vdd]
-set gramp [list 0 $vdd]
+set gramp [list 0 0]
 set gdump [list 0 0]
 set reads {}
 set stops {}
@@ -43,8 +43,10 @@ set time 10.0
 foreach delay $sequence {
     if {[lindex $reset end] != $vdd} {
         step reset $time $vdd
+        step gramp $time 0
     }
     step reset [expr {$time + $reset_ns}] 0
+    step gramp [expr {$time + $reset_ns}] $vdd
     set start [expr {$time + $reset_ns + $settle_ns}]
     step gramp $start 0
     step gdump [expr {$start + $overlap_ns}] $vdd

@@ -119,6 +119,54 @@ the ramp cascode's drain and source. With that fault the schematic-level sweep g
 droop of 1.30 %, 0.55 % and 1.89 % and an INL of 0.73 ns, 0.32 ns and 0.96 ns at the three
 corners, so the fault is caught by ramp_droop and stays a listed miss against ramp_inl.
 
+Both steering switches on during reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan steers the whole current to the dump node while RST is high. With the steering
+pair ahead of the cascodes, the ramp cascode's source (XR) then floats from the stop edge
+to the next start edge, and it discharges through the cascode at a rate that depends on
+the ramp voltage held after the stop. Its level at the next start, and so the charge it
+takes from the source, depends on the previous conversion. On the extracted tvc_ramp at
+ff_1v3_50c, XR started a conversion at 0.721 V after a 100 ns conversion and at 0.684 V
+after a 500 ns one, and a 300 ns conversion held 0.267 mV (0.24 ns) less after the longer
+one. In the ramp sweep, whose one warm-up conversion is 500 ns long, the first point
+stood 0.22 ns off the line and the DNL was 0.024 against a limit of 0.03 at all three
+corners.
+
+While RST is high both steering switches are now on. The ramp cascode carries part of the
+current into the reset switch, which holds the array at AVSS, so XR sits at its working
+level until RST falls. The ramp switch turns off on the falling edge of RST, and XR then
+floats only for the time from reset release to start, with the array at AVSS. The same
+300 ns conversion then differed by 0.017 mV (0.015 ns) between the two predecessors.
+
+.. list-table:: Extracted ramp sweep (signoff sim, bench ramp) after the change
+   :header-rows: 1
+
+   * - Corner
+     - INL (ns)
+     - DNL
+     - Droop (%)
+     - Headroom (V)
+   * - tt
+     - 0.020
+     - 0.0008
+     - 0.013
+     - 0.095
+   * - ss_1v1_0c
+     - 0.033
+     - 0.0009
+     - 0.032
+     - 0.091
+   * - ff_1v3_50c
+     - 0.029
+     - 0.0010
+     - 0.040
+     - 0.097
+
+Before the change the same runs gave an INL of 0.22 ns to 0.24 ns, a DNL of 0.023 to
+0.024 and a droop of 0.12 % to 0.18 %. The control logic, when it is built, drives the
+ramp switch on while RST is high and off on RST's falling edge, ahead of the next START.
+
 Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

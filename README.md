@@ -41,7 +41,8 @@ the run ends SIGNOFF OPEN, and signoff/pending lists each open item with its rea
 The ramp bench (bench/ramp.tcl) drives one ngspice session on the extracted tvc_ramp. It
 pulls 3.72 uA out of VBP and 1 uA out of VBC, holds the dump node at the ramp voltage with
 an ideal follower that stands for the buffer, and steers with 1 ns of make-before-break
-overlap. After one warm-up conversion it runs reset, start, delay D and stop for D = 100 ns
+overlap. Both steering switches are on while the reset is asserted, and the ramp switch
+turns off when it is released. After one warm-up conversion it runs reset, start, delay D and stop for D = 100 ns
 to 500 ns in 10 ns steps and reads the held voltage 150 ns after each stop. bench/fit.py fits
 the regression line and prints the figures below.
 
