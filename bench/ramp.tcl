@@ -63,8 +63,8 @@ set last_stop [lindex $stops end]
 # devices whose margin is reported
 set devices [netlist::devices $env(SIGNOFF_NETLIST) tvc_ramp]
 set source [netlist::select $devices pfet_01v8_lvt d SRC s AVDD]
-set cascode [netlist::select $devices pfet_01v8_lvt d RAMP s XR]
-set switch [netlist::select $devices pfet_01v8_lvt d XR s SRC]
+set cascode [netlist::select $devices pfet_01v8_lvt g VBC d RAMP]
+set switch [netlist::select $devices pfet_01v8_lvt g GRAMP s SRC]
 foreach {group found} [list source $source cascode $cascode switch $switch] {
     if {[llength $found] == 0} {
         puts stderr "ramp: no $group device found in $env(SIGNOFF_NETLIST)"
