@@ -14,8 +14,10 @@ set folder $env(SIGNOFF_DIR)
 
 # conversion timing, ns
 set reset_ns 200
-set settle_ns 50
+set armed_ns 50
+set long_armed_ns 10000
 set hold_ns 150
+set long_hold_ns 2000
 set gap_ns 5
 set overlap_ns 1
 set edge_ns 0.2
@@ -24,8 +26,13 @@ for {set delay 100} {$delay <= 500} {incr delay 10} {
     lappend delays $delay
 }
 
-# one conversion at the longest delay warms the bias nodes before the measured sweep
-set sequence [concat 500 $delays]
+# one conversion at the longest delay warms the bias nodes before the measured sweep,
+# and two more at 300 ns after a short and a long armed time close it
+set sequence [list [list 500 $armed_ns]]
+foreach delay $delays {
+    lappend sequence [list $delay $armed_ns]
+}
+lappend sequence [list 300 $armed_ns] [list 300 $long_armed_ns]
 
 proc step {listName time level} {
     upvar $listName points
@@ -34,22 +41,23 @@ proc step {listName time level} {
     lappend points [format %.3fn $time] $last [format %.3fn [expr {$time + $edge_ns}]] $level
 }
 
+# Both steering switches and the reset switch stay on from reset until START, so the
+# ramp cascode's source is driven whenever the array is not ramping or holding.
 set reset [list 0 $vdd]
 set gramp [list 0 0]
 set gdump [list 0 0]
 set reads {}
 set stops {}
 set time 10.0
-foreach delay $sequence {
+foreach conversion $sequence {
+    lassign $conversion delay armed
     if {[lindex $reset end] != $vdd} {
         step reset $time $vdd
         step gramp $time 0
     }
-    step reset [expr {$time + $reset_ns}] 0
-    step gramp [expr {$time + $reset_ns}] $vdd
-    set start [expr {$time + $reset_ns + $settle_ns}]
-    step gramp $start 0
-    step gdump [expr {$start + $overlap_ns}] $vdd
+    set start [expr {$time + $reset_ns + $armed}]
+    step reset $start 0
+    step gdump $start $vdd
     set stop [expr {$start + $delay}]
     step gdump $stop 0
     step gramp [expr {$stop + $overlap_ns}] $vdd
@@ -57,8 +65,11 @@ foreach delay $sequence {
     lappend stops $stop
     set time [expr {$stop + $hold_ns + $gap_ns}]
 }
-set reads [lrange $reads 1 end]
-set last_stop [lindex $stops end]
+set late_read [expr {[lindex $stops end] + $long_hold_ns}]
+set time [expr {$late_read + $gap_ns}]
+set idle_reads [lrange $reads end-1 end]
+set reads [lrange $reads 1 end-2]
+set last_stop [lindex $stops end-2]
 
 # devices whose margin is reported
 set devices [netlist::devices $env(SIGNOFF_NETLIST) tvc_ramp]
@@ -112,6 +123,11 @@ foreach delay $delays at $reads {
 }
 close $table
 
+lassign [lmap at $idle_reads {
+    ngspice::measure [ngspice::send $session "meas tran held find v(ramp) at=${at}n"] held
+}] short_armed long_armed
+set late [ngspice::measure [ngspice::send $session "meas tran held find v(ramp) at=${late_read}n"] held]
+
 # margins 1 ns before the 500 ns stop
 set probe [expr {$last_stop - 1}]
 proc at_probe {session expression} {
@@ -132,6 +148,10 @@ ngspice::close $session
 
 set fit [exec python3 [file join $root bench fit.py] [file join $folder ramp_held.txt] --start 100 --stop 500 --step 10]
 puts $fit
+regexp -line {^slope_mv_per_ns = (\S+)$} $fit -> slope
+set volts_per_ns [expr {$slope / 1000.0}]
+puts [format "armed_shift_ns = %.6g" [expr {abs($long_armed - $short_armed) / $volts_per_ns}]]
+puts [format "hold_creep_ns = %.6g" [expr {($late - $long_armed) / $volts_per_ns}]]
 foreach group {source cascode switch} {
     puts [format "headroom_%s_v = %.6g" $group [dict get $margins $group]]
 }
