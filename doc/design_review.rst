@@ -34,9 +34,9 @@ A finding whose part is not built yet names that part. Its test is written with 
        listed miss against victim_shift.
    * - 5
      - Shorted cascode hidden from INL
-     - tvc_ramp: the fault cascode_shorted is entered against ramp_droop, against lvs of
-       tvc_ramp and, as a listed miss, against ramp_inl. The entries against the channel's
-       rows come with the channel.
+     - tvc_ramp: the fault cascode_shorted is entered against ramp_droop, ramp_inl and lvs
+       of tvc_ramp, and each catches it. The entries against the channel's rows come with
+       the channel.
    * - 6
      - Halved trim MSB hidden from the trimmed slope
      - Not built yet (tvc_iref and the channel). Fault entries against dac_monotonic and
@@ -63,11 +63,12 @@ The plan places the steering pair below a single cascode. In that order the ramp
 saturated at the bottom of the fit window, where its source sits near its own VSG above
 AVSS, and is in triode at the top, where its source follows the ramp. The cascode drain
 therefore goes from standing still to following the ramp within the window, and the
-charge that its 30 fF to 40 fF takes from the source grows as the ramp rises. In the
-schematic-level ramp sweep (41 conversions, 1 ns step, kit sections tt, ss and ff) the
-slope droop was 0.60 %, 0.23 % and 0.87 % at tt, ss_1v1_0c and ff_1v3_50c, against a
-limit of 0.2 %. A probe that added 50 fF to the cascode drain raised the droop at tt from
-0.60 % to 1.59 %, which confirms the cause.
+charge that its capacitance takes from the source grows as the ramp rises. In the
+schematic-level ramp sweep (41 conversions, 1 ns step, kit sections tt, ss and ff) with
+the sizes first chosen (a 40 um by 4 um source and one 40 um by 0.35 um cascode) the slope
+droop was 0.60 %, 0.23 % and 0.87 % at tt, ss_1v1_0c and ff_1v3_50c, against a limit of
+0.2 %. A probe that added 50 fF to the cascode drain raised the droop at tt from 0.60 % to
+1.59 %, which confirms the cause.
 
 The steering pair now sits between the source and two cascodes. The ramp switch feeds a
 cascode whose drain is the array, and the dump switch feeds a matched cascode whose drain
@@ -75,6 +76,11 @@ is the dump node. Both cascodes take their gate from VBC. A switch that is on ca
 current at a VSG fixed by the bias, so its drain stands still, and only the ramp cascode's
 drain follows the ramp. The source drain is the node that must never float, and the
 make-before-break overlap keeps it joined to one cascode or the other.
+
+The new order alone is not enough. With the first sizes it still gave a droop of 0.39 %,
+0.53 % and 0.30 %, set by the finite output resistance of the cascoded source, so the
+source was lengthened to 40 um by 8 um, each cascode made 40 um by 2 um in four units, and
+the cascode bias diode made 1 um by 4 um at 1 uA to share the headroom between them.
 
 .. list-table:: Schematic-level ramp sweep after the change
    :header-rows: 1
@@ -108,36 +114,111 @@ make-before-break overlap keeps it joined to one cascode or the other.
      - 0.307
      - 0.147
 
-The margins are those of a DC operating point at a ramp voltage of 0.6 V. The droop that
-remains comes from the junction of the ramp cascode's drain, whose capacitance changes
-with the ramp voltage, and from the finite output resistance of the cascoded source. The
-sizes were chosen against both: the source is 40 um by 8 um, each cascode 40 um by 2 um in
-four units, and the cascode bias diode 1 um by 4 um at 1 uA.
+The margins are those of a DC operating point at a ramp voltage of 0.6 V. The change costs
+a second cascode and makes the planted fault cascode_shorted a join of the ramp cascode's
+drain and source.
 
-The change costs a second cascode and makes the planted fault cascode_shorted a join of
-the ramp cascode's drain and source. With that fault the schematic-level sweep gives a
-droop of 1.30 %, 0.55 % and 1.89 % and an INL of 0.73 ns, 0.32 ns and 0.96 ns at the three
-corners, so the fault is caught by ramp_droop and stays a listed miss against ramp_inl.
+.. list-table:: Review of the change by a reader who had no part in it
+   :header-rows: 1
+   :widths: 5 45 10 40
 
-Both steering switches on during reset
+   * - No.
+     - Finding and figures
+     - Severity
+     - Outcome
+   * - S1
+     - The cause holds. In the plan's order the droop was 0.50 %, 0.17 % and 0.76 % with
+       the final sizes, and 50 fF more on the cascode drain raised it at tt from 0.50 % to
+       1.51 %.
+     - none
+     - None needed.
+   * - S2
+     - The new order gave an INL of 0.029 ns, 0.054 ns and 0.021 ns and a droop of 0.049 %,
+       0.079 % and 0.036 %, and margins that match the table above.
+     - none
+     - None needed.
+   * - S3
+     - This page first blamed the remaining droop on the ramp cascode's drain junction,
+       but the schematic gives no junction areas, and with estimated areas the droop was
+       unchanged. It also gave plan-order figures at the old sizes only.
+     - low
+     - Text corrected: both the order and the sizes are needed.
+   * - S4
+     - After stop the switched-off cascode's source bleeds into the array. The charge by
+       the read time is constant across D to within 0.022 ns, but the output keeps moving,
+       by a further 0.37 ns, 0.34 ns and 0.41 ns from 150 ns to 5 us after stop (1.45 ns in
+       the 2000 ns range). In the plan's order the creep is below 0.01 ns.
+     - medium
+     - The channel's output is read at a fixed 150 ns after STOP, which the datasheet
+       states. The ramp bench reports hold_creep_ns, the creep from 150 ns to 2 us after
+       stop. Open as a weakness.
+   * - S5
+     - The offset depends on the time the channel waits before START, because the ramp
+       cascode's source decays while it is off: -0.30 ns, -0.29 ns and -0.23 ns between
+       0.35 us and 100 us of waiting, -0.72 ns with estimated junctions, and up to
+       -2.87 ns in the 2000 ns range. No bench with fixed timing saw it.
+     - high
+     - Fixed by holding both steering switches and the reset switch on until START (next
+       section). The ramp bench reports armed_shift_ns, gated by ramp_armed_shift.
+   * - S6
+     - The split of the current during the overlap depends on the dump cascode's source,
+       not on the ramp or dump voltage. INL was 0.016 ns to 0.063 ns for overlaps of 0,
+       1, 2 and 5 ns, and the same with the dump node at 0.05 V or at AVSS.
+     - none
+     - The dump node stays on the buffer output, as planned.
+   * - S7
+     - The buffer must sink 3.64 uA to 3.67 uA of dump current in reset and hold, and about
+       none while ramping, as in the plan's order.
+     - none
+     - Holds for tvc_ota.
+   * - S8
+     - The schematic has no RANGE port. With a 1 + 3 split of the source output the new
+       order gave an INL of 0.06 ns to 0.25 ns in the 2000 ns range, against 0.61 ns to
+       1.40 ns in the plan's order.
+     - medium
+     - Not built yet. The RANGE pair and a 1 + 3 source split come with the 2000 ns
+       range.
+   * - S9
+     - The supply current of the ramp core is 8.37 uA while ramping and 8.38 uA in reset,
+       so the second cascode costs no current.
+     - none
+     - None needed.
+   * - S10
+     - The fault cascode_shorted must short the ramp cascode. A shorted dump cascode gives
+       a droop of 0.14 %, 0.01 % and 0.26 % and would be missed at tt and ss.
+     - low
+     - The patch joins the ramp cascode's drain and source tracks.
+   * - S11
+     - VBC sits at 0.141 V at ss_1v1_0c, which leaves the 1 uA sink in tvc_iref 0.14 V.
+     - low
+     - A rule for tvc_iref: its cascode bias sink works down to 0.12 V.
+   * - S12
+     - cc_mirror holds the 1 um by 4 um bias diode, which is not a unit finger.
+     - low
+     - Kept. The bias diode is a leaf of its own on the same pitch and height.
+
+Reset and steering held on until START
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan steers the whole current to the dump node while RST is high. With the steering
-pair ahead of the cascodes, the ramp cascode's source (XR) then floats from the stop edge
-to the next start edge, and it discharges through the cascode at a rate that depends on
-the ramp voltage held after the stop. Its level at the next start, and so the charge it
-takes from the source, depends on the previous conversion. On the extracted tvc_ramp at
-ff_1v3_50c, XR started a conversion at 0.721 V after a 100 ns conversion and at 0.684 V
-after a 500 ns one, and a 300 ns conversion held 0.267 mV (0.24 ns) less after the longer
-one. In the ramp sweep, whose one warm-up conversion is 500 ns long, the first point
-stood 0.22 ns off the line and the DNL was 0.024 against a limit of 0.03 at all three
-corners.
+The plan steers the whole current to the dump node while RST is high and releases the
+array when RST falls. With the steering pair ahead of the cascodes, the ramp cascode's
+source (XR) then floats whenever the ramp switch is off, and it discharges through the
+cascode at a rate that depends on the ramp voltage held after the stop and on the time
+since. Its level at the next start, and so the charge it takes from the source, depends on
+the previous conversion and on the time the channel waits before START. On the extracted
+tvc_ramp at ff_1v3_50c, XR started a conversion at 0.721 V after a 100 ns conversion and
+at 0.684 V after a 500 ns one, and a 300 ns conversion held 0.267 mV (0.24 ns) less after
+the longer one. In the ramp sweep, whose one warm-up conversion is 500 ns long, the first
+point stood 0.22 ns off the line and the DNL was 0.024 against a limit of 0.03 at all
+three corners. The review above found the dependence on the waiting time (S5).
 
-While RST is high both steering switches are now on. The ramp cascode carries part of the
-current into the reset switch, which holds the array at AVSS, so XR sits at its working
-level until RST falls. The ramp switch turns off on the falling edge of RST, and XR then
-floats only for the time from reset release to start, with the array at AVSS. The same
-300 ns conversion then differed by 0.017 mV (0.015 ns) between the two predecessors.
+The reset switch and both steering switches are now on from RST until START. The ramp
+cascode carries part of the current into the reset switch, which holds the array at AVSS,
+so XR sits at its working level until the conversion begins. START opens the reset switch
+and turns the dump switch off together, and STOP turns the dump switch on and the ramp
+switch off 1 ns later. The array is therefore held at AVSS while the channel is armed, and
+not only while RST is high. The control logic, when it is built, must drive the three
+switches this way.
 
 .. list-table:: Extracted ramp sweep (signoff sim, bench ramp) after the change
    :header-rows: 1
@@ -146,26 +227,40 @@ floats only for the time from reset release to start, with the array at AVSS. Th
      - INL (ns)
      - DNL
      - Droop (%)
+     - Armed shift (ns)
+     - Hold creep (ns)
      - Headroom (V)
    * - tt
-     - 0.020
-     - 0.0008
-     - 0.013
+     - 0.033
+     - 0.0010
+     - 0.034
+     - 0.003
+     - 0.82
      - 0.095
    * - ss_1v1_0c
-     - 0.033
-     - 0.0009
-     - 0.032
+     - 0.030
+     - 0.0012
+     - 0.017
+     - 0.004
+     - 0.76
      - 0.091
    * - ff_1v3_50c
-     - 0.029
-     - 0.0010
-     - 0.040
+     - 0.045
+     - 0.0012
+     - 0.064
+     - 0.0004
+     - 0.87
      - 0.097
 
-Before the change the same runs gave an INL of 0.22 ns to 0.24 ns, a DNL of 0.023 to
-0.024 and a droop of 0.12 % to 0.18 %. The control logic, when it is built, drives the
-ramp switch on while RST is high and off on RST's falling edge, ahead of the next START.
+The armed shift compares a 300 ns conversion after 10 us armed with one after 50 ns
+armed. The hold creep is the further change of the output from 150 ns to 2 us after stop,
+which the change does not touch. Before the change the extracted sweep gave an INL of
+0.22 ns to 0.24 ns, a DNL of 0.023 to 0.024 and a droop of 0.12 % to 0.18 %.
+
+With the fault cascode_shorted planted, the extracted sweep gives a droop of 0.62 % to
+3.08 % and an INL of 0.36 ns to 1.59 ns at the three corners (signoff run, check faults),
+so the fault is caught by ramp_droop at every corner, by ramp_inl at ff_1v3_50c, and by
+lvs of tvc_ramp.
 
 Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

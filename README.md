@@ -39,12 +39,15 @@ the run ends SIGNOFF OPEN, and signoff/pending lists each open item with its rea
 ## Ramp bench
 
 The ramp bench (bench/ramp.tcl) drives one ngspice session on the extracted tvc_ramp. It
-pulls 3.72 uA out of VBP and 1 uA out of VBC, holds the dump node at the ramp voltage with
-an ideal follower that stands for the buffer, and steers with 1 ns of make-before-break
-overlap. Both steering switches are on while the reset is asserted, and the ramp switch
-turns off when it is released. After one warm-up conversion it runs reset, start, delay D and stop for D = 100 ns
-to 500 ns in 10 ns steps and reads the held voltage 150 ns after each stop. bench/fit.py fits
-the regression line and prints the figures below.
+pulls 3.72 uA out of VBP and 1 uA out of VBC, and holds the dump node at the ramp voltage
+with an ideal follower that stands for the buffer. The reset switch and both steering
+switches are on from reset until START, START opens the reset switch and turns the dump
+switch off, and STOP turns the dump switch on and the ramp switch off 1 ns later. After
+one warm-up conversion the bench runs D = 100 ns to 500 ns in 10 ns steps and reads the
+held voltage 150 ns after each stop, and bench/fit.py fits the regression line. Two more
+300 ns conversions, after 50 ns and after 10 us armed, give the armed shift, and the last
+one is read again 2 us after its stop for the hold creep. The output keeps moving after
+stop (see the design review), so the held voltage is read at a fixed 150 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -52,4 +55,6 @@ the regression line and prints the figures below.
 | ramp.inl_ns | largest deviation from the regression line over 100 ns to 500 ns, in ns |
 | ramp.dnl | largest error of a 10 ns step, converted to time by the fitted slope, over 10 ns |
 | ramp.slope_droop_pct | slope over 400 ns to 500 ns against the slope over 100 ns to 200 ns |
+| ramp.armed_shift_ns | change of a 300 ns conversion between 50 ns and 10 us armed, in ns |
+| ramp.hold_creep_ns | change of the held output from 150 ns to 2 us after stop, in ns (reported only) |
 | ramp.headroom_v | smallest margin at 1 ns before the 500 ns stop: VSD - VDSAT of the source and the ramp cascode, and 0.15 V - VSD of the ramp switch |
