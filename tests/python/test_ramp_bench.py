@@ -52,6 +52,55 @@ print 1.2 - v(xdut.src) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsa
     return float(found[1])
 
 
+def independent_run():
+    """Three 300 ns conversions drawn apart from the bench: held outputs after 50 ns and 10 us armed, and 2 us after stop."""
+    vdd, edge, times = 1.2, 0.2, []
+    reset, gramp, gdump = [(0, vdd)], [(0, 0)], [(0, 0)]
+
+    def step(points, time, level):
+        points += [(time, points[-1][1]), (time + edge, level)]
+
+    time = 10.0
+    for armed in (50, 50, 10000):
+        if reset[-1][1] != vdd:
+            step(reset, time, vdd)
+            step(gramp, time, 0)
+        start = time + 200 + armed
+        step(reset, start, 0)
+        step(gdump, start, vdd)
+        stop = start + 300
+        step(gdump, stop, 0)
+        step(gramp, stop + 1, vdd)
+        times.append(stop)
+        time = stop + 155
+    pwl = lambda points: " ".join(f"{t:.3f}n {v}" for t, v in points)
+    reads = {"short": times[1] + 150, "long": times[2] + 150, "late": times[2] + 2000}
+    deck = f"""* three conversions
+.include "{RUN / 'header.spice'}"
+.include "{RUN / 'cells.spice'}"
+vdd avdd 0 {vdd}
+ibp vbp 0 3.72u
+ibc vbc 0 1u
+edump dump 0 ramp 0 1
+vreset reset 0 pwl({pwl(reset)})
+vgramp gramp 0 pwl({pwl(gramp)})
+vgdump gdump 0 pwl({pwl(gdump)})
+xdut avdd 0 vbp vbc gramp gdump reset dump ramp tvc_ramp
+.control
+tran 1n {reads['late'] + 10}n 0 1n
+""" + "".join(f"meas tran {name} find v(ramp) at={at}n\n" for name, at in reads.items()) + ".endc\n.end\n"
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "three.spice"
+        path.write_text(deck)
+        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
+    found = {name: float(value) for name, value in re.findall(r"^(short|long|late)\s+=\s+(\S+)", done.stdout, re.M)}
+    if done.returncode != 0 or len(found) != 3:
+        raise AssertionError(f"the three conversions failed:\n{done.stdout}\n{done.stderr}")
+    return found
+
+
 class RampBench(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -67,6 +116,16 @@ class RampBench(unittest.TestCase):
         held = [line.split() for line in (RUN / "ramp_held.txt").read_text().splitlines() if not line.startswith("#")]
         top = float(held[-1][1])
         self.assertAlmostEqual(operating_point(top), self.figures["headroom_source_v"], delta=0.01)
+
+    def test_armed_shift_and_hold_creep_against_a_second_run(self):
+        held = independent_run()
+        volts_per_ns = self.figures["slope_mv_per_ns"] / 1000
+        creep = (held["late"] - held["long"]) / volts_per_ns
+        self.assertGreater(creep, 0.05)
+        self.assertLess(abs(self.figures["hold_creep_ns"] / creep - 1), 0.1)
+        # both shifts sit near the simulator's resolution, so they are compared in absolute terms
+        shift = abs(held["long"] - held["short"]) / volts_per_ns
+        self.assertLess(abs(self.figures["armed_shift_ns"] - shift), 0.01)
 
 
 if __name__ == "__main__":
