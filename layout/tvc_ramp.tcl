@@ -92,19 +92,24 @@ anotile::via m1 m3 $avdd_x $avdd_y
 anotile::wire m3 [expr {$avdd_x - 0.25}] $avdd_y [expr {$avdd_x + 0.25}] $mirror_y(AVDD)
 anotile::via m2 m3 $avdd_x $mirror_y(AVDD)
 
-# reset switch in its p-tap ring below the ramp row, drain under the RAMP stack
-set reset_right [expr {$cap_right + $well_gap + 2 * $ring_margin + 1.2}]
+# reset switches in their p-tap ring below the ramp row, first drain under the RAMP stack
 set reset_top [expr {$ramp_bottom - $well_margin - $ring_space}]
 set reset_left [expr {$cap_right + $well_gap + $ring_margin}]
 set reset_bottom [expr {$reset_top - $ring_margin - 3.2}]
-set reset [anotile::place R {R reset_switch} -at [list $reset_left $reset_bottom] -name reset]
+set reset [anotile::place RRRR {R reset_switch} -at [list $reset_left $reset_bottom] -name reset]
+lassign [dict get $reset box] reset_left reset_bottom reset_right reset_high
 set reset_ring [anotile::tap_ring ptap \
     [expr {$reset_left - $ring_margin}] [expr {$reset_bottom - $ring_margin}] \
-    [expr {$reset_left + 1.2 + $ring_margin}] [expr {$reset_bottom + 3.2 + $ring_margin}]]
+    [expr {$reset_right + $ring_margin}] [expr {$reset_high + $ring_margin}]]
 lassign $reset_ring reset_ring_left reset_ring_bottom reset_ring_right reset_ring_top
+set reset_units [anotile::cells $reset R]
 
-# RAMP: reset drain, ramp cascode drains and a metal5 strap to the array's TOP
+# RAMP: reset drains, ramp cascode drains and a metal5 strap to the array's TOP
 lassign [anotile::connect $reset 0 0 D m3] ramp_x reset_drain_y
+foreach index [lrange $reset_units 1 end] {
+    set reset_drain_x [lindex [anotile::connect $reset {*}$index D m2 $reset_drain_y] 0]
+}
+anotile::bus m2 $reset_drain_y $track_width [expr {$ramp_x - 0.25}] [expr {$reset_drain_x + 0.25}]
 anotile::wire m3 [expr {$ramp_x - 0.25}] $reset_drain_y [expr {$ramp_x + 0.25}] $y(ramp,DRAIN)
 anotile::via m2 m5 $ramp_x $y(ramp,DRAIN)
 anotile::bus m2 $y(ramp,DRAIN) $track_width [expr {$ramp_x - 0.25}] $drain_right(ramp)
@@ -117,19 +122,22 @@ if {abs($top_y - $y(ramp,DRAIN)) > 1e-6} {
     error "tvc_ramp: RAMP strap at $top_y misses the ramp drain track at $y(ramp,DRAIN)"
 }
 
-# AVSS: reset source to its ring, ring over metal3 to the array's bottom plates
-lassign [anotile::terminal $reset 0 0 S] layer rx1 ry1 rx2 ry2
-set ym [expr {($ry1 + $ry2) / 2.0}]
-anotile::wire m1 [expr {$reset_ring_left + $width / 2}] [expr {$ym - 0.15}] $rx2 [expr {$ym + 0.15}]
+# AVSS: reset sources down to their ring, ring over metal3 to the array's bottom plates
+foreach index $reset_units {
+    lassign [anotile::terminal $reset {*}$index S] layer rx1 ry1 rx2 ry2
+    anotile::wire m1 $rx1 [expr {$reset_ring_bottom + $width / 2}] $rx2 $ry1
+}
 set avss_x [expr {$reset_ring_left + $width / 2}]
 set avss_y [expr {$reset_ring_top - 0.4}]
 anotile::via m1 m3 $avss_x $avss_y
 anotile::wire m3 [expr {$cap_right - 0.1}] [expr {$avss_y - 0.25}] [expr {$avss_x + 0.25}] [expr {$avss_y + 0.25}]
 
-# RESET: gate left along the ring and down to the bottom edge
-# the via sits high on the gate pad, clear of the drain and source strips
-lassign [anotile::terminal $reset 0 0 G] layer gx1 gy1 gx2 gy2
-lassign [anotile::connect $reset 0 0 G m2 [expr {($gy1 + $gy2) / 2.0 + 0.06}]] reset_gate_x reset_gate_y
+# RESET: gates left along the ring and down to the bottom edge
+# the vias sit high on the gate pads, clear of the drain and source strips
+foreach index $reset_units {
+    lassign [anotile::terminal $reset {*}$index G] layer gx1 gy1 gx2 gy2
+    lassign [anotile::connect $reset {*}$index G m2 [expr {($gy1 + $gy2) / 2.0 + 0.06}]] reset_gate_x reset_gate_y
+}
 set reset_x [expr {$reset_ring_left + $width / 2}]
 anotile::bus m2 $reset_gate_y 0.37 $reset_x $reset_gate_x
 anotile::wire m2 [expr {$reset_x - 0.25}] $cap_bottom [expr {$reset_x + 0.25}] [expr {$reset_gate_y + 0.185}]

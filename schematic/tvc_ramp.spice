@@ -21,7 +21,10 @@ xkd3 DUMP VBC XD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 xkd4 DUMP VBC XD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 
 * reset
-xr RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+xr1 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+xr2 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+xr3 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+xr4 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 
 xcap RAMP AVSS cap_array
 .ends
