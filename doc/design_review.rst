@@ -207,10 +207,9 @@ cascode at a rate that depends on the ramp voltage held after the stop and on th
 since. Its level at the next start, and so the charge it takes from the source, depends on
 the previous conversion and on the time the channel waits before START. On the extracted
 tvc_ramp at ff_1v3_50c, XR started a conversion at 0.721 V after a 100 ns conversion and
-at 0.684 V after a 500 ns one, and a 300 ns conversion held 0.267 mV (0.24 ns) less after
-the longer one. In the ramp sweep, whose one warm-up conversion is 500 ns long, the first
-point stood 0.22 ns off the line and the DNL was 0.024 against a limit of 0.03 at all
-three corners. The review above found the dependence on the waiting time (S5).
+at 0.684 V after a 500 ns one. In the ramp sweep, whose one warm-up conversion is 500 ns
+long, the first point stood 0.22 ns off the line and the DNL was 0.024 against a limit of
+0.03 at all three corners. The review above found the dependence on the waiting time (S5).
 
 The reset switch and both steering switches are now on from RST until START. The ramp
 cascode carries part of the current into the reset switch, which holds the array at AVSS,
@@ -218,9 +217,49 @@ so XR sits at its working level until the conversion begins. START opens the res
 and turns the dump switch off together, and STOP turns the dump switch on and the ramp
 switch off 1 ns later. The array is therefore held at AVSS while the channel is armed, and
 not only while RST is high. The control logic, when it is built, must drive the three
-switches this way.
+switches this way. The reset switch is four 2 um units in parallel, so that the current
+it carries while the channel is armed leaves a small voltage on the array.
 
-.. list-table:: Extracted ramp sweep (signoff sim, bench ramp) after the change
+The held drive trades the dependence on the past for a drift of the offset with
+temperature. At START the ramp cascode's current doubles, and XR must rise by the change in
+its VSG, which scales with absolute temperature; the array's voltage while armed is the
+reset switch's on-resistance times the current it carries; and the charge that XR bleeds
+into the array in the 150 ns after stop is no longer returned at the next START. The drive
+probe (bench/drive_probe.py) on the extracted tvc_ramp gave the figures below. Memory is the
+change of a 300 ns conversion after a 500 ns one against after a 100 ns one; the armed
+shift compares a 300 ns conversion after 10 us armed with one after 50 ns; the offset drift
+is the change of the sweep's intercept, in time, from 0 C to 50 C.
+
+.. list-table:: Drive probe on the extracted tvc_ramp
+   :header-rows: 1
+
+   * - Drive
+     - Corner
+     - Memory (ns)
+     - Armed shift (ns)
+     - Offset drift, 0 C to 50 C (ns)
+   * - plan
+     - tt, ss, ff
+     - -0.22 to -0.24
+     - 0.42 to 0.44
+     - -0.09 to -0.10
+   * - held, reset switch 2 um
+     - tt, ss, ff
+     - -0.01
+     - below 0.005
+     - 0.87 to 1.00
+   * - held, reset switch 8 um
+     - tt, ss, ff
+     - -0.01
+     - below 0.003
+     - 0.60 to 0.63
+
+The held drive is kept. An offset that follows the past and the waiting time before START
+cannot be calibrated, while a drift with temperature takes about 0.33 ns of the 2 ns of
+temp_shift for each 27 C step. The drift is an open weakness of the ramp core, and the
+tempco bench will measure it on the channel.
+
+.. list-table:: Extracted ramp sweep (signoff sim, bench ramp), held drive, reset switch 8 um
    :header-rows: 1
 
    * - Corner
@@ -231,36 +270,35 @@ switches this way.
      - Hold creep (ns)
      - Headroom (V)
    * - tt
-     - 0.033
-     - 0.0010
-     - 0.034
-     - 0.003
-     - 0.82
-     - 0.095
+     - 0.040
+     - 0.0011
+     - 0.050
+     - 0.002
+     - 0.81
+     - 0.096
    * - ss_1v1_0c
-     - 0.030
-     - 0.0012
-     - 0.017
-     - 0.004
+     - 0.021
+     - 0.0013
+     - 0.001
+     - 0.003
      - 0.76
      - 0.091
    * - ff_1v3_50c
-     - 0.045
-     - 0.0012
-     - 0.064
-     - 0.0004
-     - 0.87
+     - 0.052
+     - 0.0013
+     - 0.078
+     - 0.001
+     - 0.85
      - 0.097
 
-The armed shift compares a 300 ns conversion after 10 us armed with one after 50 ns
-armed. The hold creep is the further change of the output from 150 ns to 2 us after stop,
-which the change does not touch. Before the change the extracted sweep gave an INL of
-0.22 ns to 0.24 ns, a DNL of 0.023 to 0.024 and a droop of 0.12 % to 0.18 %.
+The hold creep is the further change of the output from 150 ns to 2 us after stop, which
+the drive does not touch. Before the change the extracted sweep gave an INL of 0.22 ns to
+0.24 ns, a DNL of 0.023 to 0.024 and a droop of 0.12 % to 0.18 %.
 
-With the fault cascode_shorted planted, the extracted sweep gives a droop of 0.62 % to
-3.08 % and an INL of 0.36 ns to 1.59 ns at the three corners (signoff run, check faults),
-so the fault is caught by ramp_droop at every corner, by ramp_inl at ff_1v3_50c, and by
-lvs of tvc_ramp.
+With the fault cascode_shorted planted, the extracted sweep gives a droop above 0.2 % at
+every corner (2.99 % at ff_1v3_50c) and an INL of 1.56 ns at ff_1v3_50c, below 1.5 ns at
+the other two (signoff run, check faults). The fault is caught by ramp_droop, by lvs of
+tvc_ramp and, by a margin of 0.06 ns at one corner, by ramp_inl.
 
 Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
