@@ -13,6 +13,7 @@ CONVERSIONS = [(300, 50), (100, 50), (400, 50), (100, 50), (300, 50), (500, 50),
 
 def drive(scheme, vdd):
     reset, gramp, gdump = [(0, vdd)], [(0, 0 if scheme == "held" else vdd)], [(0, 0)]
+    hold, holdb = [(0, 0)], [(0, vdd)]
     reads, time = [], 10.0
 
     def step(points, at, level):
@@ -24,7 +25,9 @@ def drive(scheme, vdd):
         start = time + RESET + armed
         if scheme == "held":
             if index:
-                step(gramp, time, 0)
+                step(hold, time, 0)
+                step(holdb, time, vdd)
+                step(gramp, time + 1, 0)
             step(reset, start, 0)
             step(gdump, start, vdd)
         else:
@@ -34,13 +37,16 @@ def drive(scheme, vdd):
         stop = start + delay
         step(gdump, stop, 0)
         step(gramp, stop + 1, vdd)
+        if scheme == "held":
+            step(hold, stop + 2, vdd)
+            step(holdb, stop + 2, 0)
         reads.append(stop + 150)
         time = stop + 155
-    return [" ".join(f"{at:.3f}n {level}" for at, level in points) for points in (reset, gramp, gdump)], reads, time
+    return [" ".join(f"{at:.3f}n {level}" for at, level in points) for points in (reset, gramp, gdump, hold, holdb)], reads, time
 
 
 def held_outputs(scheme, netlist, process, vdd, temperature):
-    (reset, gramp, gdump), reads, end = drive(scheme, vdd)
+    (reset, gramp, gdump, hold, holdb), reads, end = drive(scheme, vdd)
     deck = f"""* drive probe
 .lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice {process}
 .temp {temperature}
@@ -53,7 +59,9 @@ edump dump 0 ramp 0 1
 vreset reset 0 pwl({reset})
 vgramp gramp 0 pwl({gramp})
 vgdump gdump 0 pwl({gdump})
-xdut avdd avss vbp vbc gramp gdump reset dump ramp tvc_ramp
+vhold hold 0 pwl({hold})
+vholdb holdb 0 pwl({holdb})
+xdut avdd avss vbp vbc gramp gdump reset dump ramp hold holdb tvc_ramp
 .control
 tran 1n {end + 10}n 0 1n
 """ + "".join(f"meas tran held{index} find v(ramp) at={at}n\n" for index, at in enumerate(reads)) + ".endc\n.end\n"
@@ -71,7 +79,7 @@ tran 1n {end + 10}n 0 1n
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("scheme", choices=["plan", "held"],
-                        help="plan: dump switch on until START; held: reset and both switches on until START")
+                        help="plan: dump switch on until START; held: reset and both switches on until START, clamp on while holding")
     parser.add_argument("netlist")
     parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--vdd", type=float, default=1.2)

@@ -42,10 +42,13 @@ proc step {listName time level} {
 }
 
 # Both steering switches and the reset switch stay on from reset until START, so the
-# ramp cascode's source is driven whenever the array is not ramping or holding.
+# ramp cascode's source is driven whenever the array is not ramping; while the array
+# holds, the clamp ties that source to the dump node.
 set reset [list 0 $vdd]
 set gramp [list 0 0]
 set gdump [list 0 0]
+set hold [list 0 0]
+set holdb [list 0 $vdd]
 set reads {}
 set stops {}
 set time 10.0
@@ -53,7 +56,9 @@ foreach conversion $sequence {
     lassign $conversion delay armed
     if {[lindex $reset end] != $vdd} {
         step reset $time $vdd
-        step gramp $time 0
+        step hold $time 0
+        step holdb $time $vdd
+        step gramp [expr {$time + $overlap_ns}] 0
     }
     set start [expr {$time + $reset_ns + $armed}]
     step reset $start 0
@@ -61,6 +66,8 @@ foreach conversion $sequence {
     set stop [expr {$start + $delay}]
     step gdump $stop 0
     step gramp [expr {$stop + $overlap_ns}] $vdd
+    step hold [expr {$stop + 2 * $overlap_ns}] $vdd
+    step holdb [expr {$stop + 2 * $overlap_ns}] 0
     lappend reads [expr {$stop + $hold_ns}]
     lappend stops $stop
     set time [expr {$stop + $hold_ns + $gap_ns}]
@@ -97,7 +104,9 @@ puts $out "edump dump 0 ramp 0 1"
 puts $out "vreset reset 0 pwl([join $reset])"
 puts $out "vgramp gramp 0 pwl([join $gramp])"
 puts $out "vgdump gdump 0 pwl([join $gdump])"
-puts $out "xdut avdd avss vbp vbc gramp gdump reset dump ramp tvc_ramp"
+puts $out "vhold hold 0 pwl([join $hold])"
+puts $out "vholdb holdb 0 pwl([join $holdb])"
+puts $out "xdut avdd avss vbp vbc gramp gdump reset dump ramp hold holdb tvc_ramp"
 puts $out ".end"
 close $out
 
@@ -151,7 +160,7 @@ puts $fit
 regexp -line {^slope_mv_per_ns = (\S+)$} $fit -> slope
 set volts_per_ns [expr {$slope / 1000.0}]
 puts [format "armed_shift_ns = %.6g" [expr {abs($long_armed - $short_armed) / $volts_per_ns}]]
-puts [format "hold_creep_ns = %.6g" [expr {($late - $long_armed) / $volts_per_ns}]]
+puts [format "hold_creep_ns = %.6g" [expr {abs($late - $long_armed) / $volts_per_ns}]]
 foreach group {source cascode switch} {
     puts [format "headroom_%s_v = %.6g" $group [dict get $margins $group]]
 }

@@ -1,5 +1,5 @@
-* tvc_ramp: source, steering pair, ramp and dump cascodes, reset switch and capacitor array
-.subckt tvc_ramp AVDD AVSS VBP VBC GRAMP GDUMP RESET DUMP RAMP
+* tvc_ramp: source, steering pair, ramp and dump cascodes, reset switch, hold clamp and capacitor array
+.subckt tvc_ramp AVDD AVSS VBP VBC GRAMP GDUMP RESET DUMP RAMP HOLD HOLDB
 xsrc AVDD VBP VBC SRC cc_mirror
 
 * steering pair
@@ -25,6 +25,10 @@ xr1 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xr2 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xr3 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xr4 RAMP RESET AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+
+* hold clamp
+xhn XR HOLD DUMP AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+xhp XR HOLDB DUMP AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 
 xcap RAMP AVSS cap_array
 .ends

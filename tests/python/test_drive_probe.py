@@ -22,16 +22,20 @@ def level(text, at):
 
 class Drive(unittest.TestCase):
     def test_held_keeps_reset_and_both_switches_on_until_start(self):
-        (reset, gramp, gdump), reads, _ = drive_probe.drive("held", 1.2)
+        (reset, gramp, gdump, hold, holdb), reads, _ = drive_probe.drive("held", 1.2)
         start = reads[1] - 150 - 100
         self.assertEqual([level(reset, start - 10), level(gramp, start - 10), level(gdump, start - 10)], [1.2, 0, 0])
         self.assertEqual([level(reset, start + 10), level(gramp, start + 10), level(gdump, start + 10)], [0, 0, 1.2])
+        stop = reads[1] - 150
+        self.assertEqual([level(gramp, stop + 5), level(hold, stop + 5), level(holdb, stop + 5)], [1.2, 1.2, 0])
+        self.assertEqual([level(hold, start - 10), level(holdb, start - 10)], [0, 1.2])
 
     def test_plan_releases_the_array_before_start(self):
-        (reset, gramp, gdump), reads, _ = drive_probe.drive("plan", 1.2)
+        (reset, gramp, gdump, hold, holdb), reads, _ = drive_probe.drive("plan", 1.2)
         start = reads[1] - 150 - 100
         self.assertEqual([level(reset, start - 10), level(gramp, start - 10), level(gdump, start - 10)], [0, 1.2, 0])
         self.assertEqual([level(reset, start + 10), level(gramp, start + 10), level(gdump, start + 10)], [0, 0, 1.2])
+        self.assertEqual([level(hold, reads[1]), level(holdb, reads[1])], [0, 1.2])
 
     def test_the_long_armed_conversion_waits_10_us(self):
         _, reads, _ = drive_probe.drive("held", 1.2)

@@ -33,7 +33,9 @@ vdump dump 0 {ramp_volts}
 vgramp gramp 0 0
 vgdump gdump 0 1.2
 vreset reset 0 0
-xdut avdd 0 vbp vbc gramp gdump reset dump ramp tvc_ramp
+vhold hold 0 0
+vholdb holdb 0 1.2
+xdut avdd 0 vbp vbc gramp gdump reset dump ramp hold holdb tvc_ramp
 .control
 op
 print 1.2 - v(xdut.src) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -55,7 +57,7 @@ print 1.2 - v(xdut.src) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsa
 def independent_run():
     """Three 300 ns conversions drawn apart from the bench: held outputs after 50 ns and 10 us armed, and 2 us after stop."""
     vdd, edge, times = 1.2, 0.2, []
-    reset, gramp, gdump = [(0, vdd)], [(0, 0)], [(0, 0)]
+    reset, gramp, gdump, hold, holdb = [(0, vdd)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, vdd)]
 
     def step(points, time, level):
         points += [(time, points[-1][1]), (time + edge, level)]
@@ -64,13 +66,17 @@ def independent_run():
     for armed in (50, 50, 10000):
         if reset[-1][1] != vdd:
             step(reset, time, vdd)
-            step(gramp, time, 0)
+            step(hold, time, 0)
+            step(holdb, time, vdd)
+            step(gramp, time + 1, 0)
         start = time + 200 + armed
         step(reset, start, 0)
         step(gdump, start, vdd)
         stop = start + 300
         step(gdump, stop, 0)
         step(gramp, stop + 1, vdd)
+        step(hold, stop + 2, vdd)
+        step(holdb, stop + 2, 0)
         times.append(stop)
         time = stop + 155
     pwl = lambda points: " ".join(f"{t:.3f}n {v}" for t, v in points)
@@ -85,7 +91,9 @@ edump dump 0 ramp 0 1
 vreset reset 0 pwl({pwl(reset)})
 vgramp gramp 0 pwl({pwl(gramp)})
 vgdump gdump 0 pwl({pwl(gdump)})
-xdut avdd 0 vbp vbc gramp gdump reset dump ramp tvc_ramp
+vhold hold 0 pwl({pwl(hold)})
+vholdb holdb 0 pwl({pwl(holdb)})
+xdut avdd 0 vbp vbc gramp gdump reset dump ramp hold holdb tvc_ramp
 .control
 tran 1n {reads['late'] + 10}n 0 1n
 """ + "".join(f"meas tran {name} find v(ramp) at={at}n\n" for name, at in reads.items()) + ".endc\n.end\n"
@@ -120,10 +128,9 @@ class RampBench(unittest.TestCase):
     def test_armed_shift_and_hold_creep_against_a_second_run(self):
         held = independent_run()
         volts_per_ns = self.figures["slope_mv_per_ns"] / 1000
-        creep = (held["late"] - held["long"]) / volts_per_ns
-        self.assertGreater(creep, 0.05)
-        self.assertLess(abs(self.figures["hold_creep_ns"] / creep - 1), 0.1)
-        # both shifts sit near the simulator's resolution, so they are compared in absolute terms
+        # all three figures sit near the simulator's resolution, so they are compared in absolute terms
+        creep = abs(held["late"] - held["long"]) / volts_per_ns
+        self.assertLess(abs(self.figures["hold_creep_ns"] - creep), 0.01)
         shift = abs(held["long"] - held["short"]) / volts_per_ns
         self.assertLess(abs(self.figures["armed_shift_ns"] - shift), 0.01)
 

@@ -42,12 +42,13 @@ The ramp bench (bench/ramp.tcl) drives one ngspice session on the extracted tvc_
 pulls 3.72 uA out of VBP and 1 uA out of VBC, and holds the dump node at the ramp voltage
 with an ideal follower that stands for the buffer. The reset switch and both steering
 switches are on from reset until START, START opens the reset switch and turns the dump
-switch off, and STOP turns the dump switch on and the ramp switch off 1 ns later. After
-one warm-up conversion the bench runs D = 100 ns to 500 ns in 10 ns steps and reads the
-held voltage 150 ns after each stop, and bench/fit.py fits the regression line. Two more
-300 ns conversions, after 50 ns and after 10 us armed, give the armed shift, and the last
-one is read again 2 us after its stop for the hold creep. The output keeps moving after
-stop (see the design review), so the held voltage is read at a fixed 150 ns.
+switch off, and STOP turns the dump switch on and the ramp switch off 1 ns later. While
+the array holds, the clamp (HOLD high, HOLDB low) ties the ramp cascode's source to the dump
+node, and it opens when the reset is asserted again. After one warm-up conversion the bench
+runs D = 100 ns to 500 ns in 10 ns steps and reads the held voltage 150 ns after each stop,
+and bench/fit.py fits the regression line. Two more 300 ns conversions, after 50 ns and
+after 10 us armed, give the armed shift, and the last one is read again 2 us after its stop
+for the hold creep.
 
 | Figure | Meaning |
 |---|---|
@@ -56,5 +57,5 @@ stop (see the design review), so the held voltage is read at a fixed 150 ns.
 | ramp.dnl | largest error of a 10 ns step, converted to time by the fitted slope, over 10 ns |
 | ramp.slope_droop_pct | slope over 400 ns to 500 ns against the slope over 100 ns to 200 ns |
 | ramp.armed_shift_ns | change of a 300 ns conversion between 50 ns and 10 us armed, in ns |
-| ramp.hold_creep_ns | change of the held output from 150 ns to 2 us after stop, in ns (reported only) |
+| ramp.hold_creep_ns | change of the held output from 150 ns to 2 us after stop, in ns |
 | ramp.headroom_v | smallest margin at 1 ns before the 500 ns stop: VSD - VDSAT of the source and the ramp cascode, and 0.15 V - VSD of the ramp switch |
