@@ -300,6 +300,64 @@ every corner (2.99 % at ff_1v3_50c) and an INL of 1.56 ns at ff_1v3_50c, below 1
 the other two (signoff run, check faults). The fault is caught by ramp_droop, by lvs of
 tvc_ramp and, by a margin of 0.06 ns at one corner, by ramp_inl.
 
+.. list-table:: Review of the drive by two readers who had no part in it
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - No.
+     - Finding and figures
+     - Severity
+     - Outcome
+   * - H1
+     - A first version turned the ramp switch off when RST fell. It removed the memory
+       (0.24 ns to 0.013 ns) but the output then followed the time from RST's fall to START
+       by 1.9 ns, because XR bled into the released array, and the offset drifted by 1.1 ns
+       from 0 C to 50 C. A RESET glitch at RST's fall could also lose a whole conversion.
+     - high
+     - That version was withdrawn before the drive above, which keeps the reset and both
+       switches on until START.
+   * - H2
+     - The held drive leaves the array at the reset switch's on-resistance times its
+       current while armed: 2.1 mV to 2.8 mV with a 2 um switch and 0.5 mV to 0.75 mV with
+       8 um. A 300 ns conversion moved by at most 0.012 ns after 10 us or 100 us armed.
+     - none
+     - The text says the array is held near AVSS.
+   * - H3
+     - Too short a time from RST's rise to START leaves the array and XR unsettled: 0.2 ns
+       to 60 ns of error at 15 ns to 25 ns, up to 0.20 ns at 55 ns, 0.012 ns or less at
+       255 ns.
+     - medium
+     - A rule for the channel: START comes at least 250 ns after RST rises. The datasheet
+       and the control logic state it.
+   * - H4
+     - START switches the reset switch and the dump switch at once. A skew s between them
+       moves the output by -s/2 in both directions, at every corner, and slower edges moved
+       the offset by up to 0.44 ns.
+     - medium
+     - A rule for tvc_logic: RESET and GDUMP come from one flop through matched final
+       stages with matched loads.
+   * - H5
+     - The offset drifts by 0.60 ns to 0.64 ns from 0 C to 50 C with the 8 um reset switch.
+       The STOP part of the offset is the same under both drives; under the plan's drive
+       the START part, XR refilling after its decay, cancelled its drift.
+     - medium
+     - Open weakness, counted against temp_shift. The hold clamp (next section) halves it.
+   * - H6
+     - After stop XR bleeds into the array, 0.76 ns to 0.87 ns from 150 ns to 2 us. A
+       transmission gate from XR to the dump node, on while the array holds, removed the
+       creep to 0.02 ns and brought the drift to 0.24 ns to 0.31 ns.
+     - medium
+     - Adopted as the hold clamp.
+   * - H7
+     - If RESET is decoded from two state bits that STOP changes together, it can glitch
+       at STOP, and a 0.1 ns glitch costs 3 ns to 35 ns. STOP before START releases the
+       array, and a state with both steering switches off floats the source drain.
+     - high for the logic
+     - A rule for tvc_logic: a set flop S (START, when not stopped) and a stop flop P (STOP),
+       both cleared by RST, with RESET = not S, dump switch on = not (S and not P), ramp
+       switch on = not (S and P), clamp on = S and P, so that each edge changes one bit
+       and no state turns both steering switches off.
+
 Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
