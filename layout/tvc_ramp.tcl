@@ -142,11 +142,58 @@ set reset_x [expr {$reset_ring_left + $width / 2}]
 anotile::bus m2 $reset_gate_y 0.37 $reset_x $reset_gate_x
 anotile::wire m2 [expr {$reset_x - 0.25}] $cap_bottom [expr {$reset_x + 0.25}] [expr {$reset_gate_y + 0.185}]
 
+# hold clamp: pfet in the ramp row's n-well, nfet in its own p-tap ring below; the S
+# strips, 0.38 and 0.28 um in from their cell edges, line up under the switch drain
+set ramp_switch [lindex [anotile::cells $ramp R] 0]
+lassign [anotile::terminal $ramp {*}$ramp_switch D] layer dx1 dy1 dx2 dy2
+lassign [anotile::terminal $ramp {*}$ramp_switch S] layer sx1 sy1 sx2 sy2
+set xr_x [expr {($dx1 + $dx2) / 2.0}]
+set clamp_bottom [expr {$reset_top - $ring_margin - 2.2}]
+set clamp_pfet [anotile::place P {P clamp_pfet} -at [list [expr {$xr_x - 0.38}] [expr {$sy1 - 2.5}]] -name clamp_pfet]
+set clamp_nfet [anotile::place N {N clamp_nfet} -at [list [expr {$xr_x - 0.28}] $clamp_bottom] -name clamp_nfet]
+lassign [dict get $clamp_nfet box] clamp_left clamp_bottom clamp_right clamp_high
+set clamp_ring [anotile::tap_ring ptap \
+    [expr {$clamp_left - $ring_margin}] [expr {$clamp_bottom - $ring_margin}] \
+    [expr {$clamp_right + $ring_margin}] [expr {$clamp_high + $ring_margin}]]
+lassign $clamp_ring clamp_ring_left clamp_ring_bottom clamp_ring_right clamp_ring_top
+
+# AVSS: clamp ring to the reset ring along their top sides
+anotile::wire m1 $reset_ring_right [expr {$reset_ring_top - $width}] $clamp_ring_left $clamp_ring_top
+
+# XR: switch drain down to both clamps
+set xr_top [expr {$dy1 + 0.2}]
+anotile::via m1 m2 $xr_x $xr_top
+set xr_pfet [lindex [anotile::connect $clamp_pfet 0 0 S m3] 1]
+set xr_nfet [lindex [anotile::connect $clamp_nfet 0 0 S m3] 1]
+anotile::wire m2 [expr {$xr_x - 0.15}] $xr_pfet [expr {$xr_x + 0.15}] $xr_top
+anotile::wire m3 [expr {$xr_x - 0.15}] $xr_nfet [expr {$xr_x + 0.15}] $xr_pfet
+
+# DUMP: dump drain track down to both clamps
+set dump_x [expr {$xr_x + 1.24}]
+foreach array [list $clamp_pfet $clamp_nfet] {
+    lassign [anotile::connect $array 0 0 D m2] strip_x strip_y
+    anotile::wire m2 $strip_x [expr {$strip_y - 0.185}] $dump_x [expr {$strip_y + 0.185}]
+    anotile::via m2 m3 $dump_x $strip_y
+}
+anotile::via m2 m3 $dump_x $y(dump,DRAIN)
+anotile::wire m3 [expr {$dump_x - 0.25}] $strip_y [expr {$dump_x + 0.25}] $y(dump,DRAIN)
+
+# HOLDB via on the right end of its gate pad, clear of the XR wire, and HOLD via high
+# on its pad, clear of the strips
+lassign [anotile::terminal $clamp_pfet 0 0 G] layer gx1 gy1 gx2 gy2
+set holdb_x [expr {$gx2 - 0.16}]
+set holdb_y [expr {($gy1 + $gy2) / 2.0}]
+anotile::via m1 m2 $holdb_x $holdb_y
+lassign [anotile::terminal $clamp_nfet 0 0 G] layer gx1 gy1 gx2 gy2
+lassign [anotile::connect $clamp_nfet 0 0 G m2 [expr {($gy1 + $gy2) / 2.0 + 0.06}]] hold_x hold_y
+
 # outputs and controls to the right edge
 set edge $mirror_right
 anotile::bus m2 $y(dump,DRAIN) $track_width $drain_left(dump) $edge
 anotile::bus m2 $y(ramp,GATE) $track_width [expr {$gate_x(ramp) - 0.25}] $edge
 anotile::bus m2 $y(dump,GATE) $track_width [expr {$gate_x(dump) - 0.25}] $edge
+anotile::bus m2 $hold_y 0.37 [expr {$hold_x - 0.185}] $edge
+anotile::bus m2 $holdb_y 0.37 [expr {$holdb_x - 0.185}] $edge
 
 # switch drains, named for the bench
 anotile::label XR m2 [expr {$drain_right(ramp) - 0.5}] [expr {$y(ramp,SWITCH) - 0.25}] $drain_right(ramp) [expr {$y(ramp,SWITCH) + 0.25}]
@@ -168,6 +215,9 @@ foreach {net at} [list GRAMP $y(ramp,GATE) GDUMP $y(dump,GATE)] {
 anotile::port RESET m2 [expr {$reset_x - 0.25}] $cap_bottom [expr {$reset_x + 0.25}] [expr {$cap_bottom + 1.0}] [incr index]
 anotile::port DUMP m2 [expr {$edge - 1.0}] [expr {$y(dump,DRAIN) - $half}] $edge [expr {$y(dump,DRAIN) + $half}] [incr index]
 anotile::port RAMP m5 [expr {$cap_right - 1.0}] [expr {$top_y - 1.0}] $cap_right [expr {$top_y + 1.0}] [incr index]
+foreach {net at} [list HOLD $hold_y HOLDB $holdb_y] {
+    anotile::port $net m2 [expr {$edge - 1.0}] [expr {$at - 0.185}] $edge [expr {$at + 0.185}] [incr index]
+}
 
 select top cell
 property FIXED_BBOX [box values]

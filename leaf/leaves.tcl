@@ -88,6 +88,24 @@ terminal D metal1 41 -231 87 169
 terminal G metal1 -70 201 70 247
 finish reset_switch -120 -317 120 323
 
+# hold clamp, W=1 L=0.35, 2.2 um high; the pfet cell is 1.4 um wide to hold its n-well
+begin clamp_nfet
+device nfet_01v8_lvt {w 1 l 0.35 nf 1}
+rect metal1 -70 101 70 147
+terminal S metal1 -87 -131 -41 69
+terminal D metal1 41 -131 87 69
+terminal G metal1 -70 101 70 147
+finish clamp_nfet -120 -217 120 223
+
+begin clamp_pfet
+device pfet_01v8_lvt {w 1 l 0.35 nf 1}
+rect nwell -140 -222 140 218
+rect metal1 -70 105 70 151
+terminal S metal1 -87 -136 -41 64
+terminal D metal1 41 -136 87 64
+terminal G metal1 -70 105 70 151
+finish clamp_pfet -140 -222 140 218
+
 # cap_mim_m3_1 6.92 x 6.92 um, 8.0 um pitch, bottom plate on metal3 over the whole cell
 foreach name {cap_unit cap_dummy} {
     begin $name
