@@ -253,13 +253,21 @@ is the change of the sweep's intercept, in time, from 0 C to 50 C.
      - -0.01
      - below 0.003
      - 0.60 to 0.63
+   * - held, reset switch 8 um, hold clamp
+     - tt, ss, ff
+     - -0.01 to -0.02
+     - below 0.007
+     - 0.25 to 0.30
 
 The held drive is kept. An offset that follows the past and the waiting time before START
-cannot be calibrated, while a drift with temperature takes about 0.33 ns of the 2 ns of
-temp_shift for each 27 C step. The drift is an open weakness of the ramp core, and the
-tempco bench will measure it on the channel.
+cannot be calibrated, while a drift with temperature takes part of the 2 ns of temp_shift:
+about 0.33 ns for each 27 C step without the hold clamp of the next section and about
+0.16 ns with it. The drift is an open weakness of the ramp core, and the tempco bench will
+measure it on the channel.
 
-.. list-table:: Extracted ramp sweep (signoff sim, bench ramp), held drive, reset switch 8 um
+The hold clamp of the next section is part of the extracted block in the table below.
+
+.. list-table:: Extracted ramp sweep (signoff sim, bench ramp), held drive, reset switch 8 um, hold clamp
    :header-rows: 1
 
    * - Corner
@@ -270,35 +278,35 @@ tempco bench will measure it on the channel.
      - Hold creep (ns)
      - Headroom (V)
    * - tt
-     - 0.040
-     - 0.0011
-     - 0.050
-     - 0.002
-     - 0.81
-     - 0.096
-   * - ss_1v1_0c
-     - 0.021
-     - 0.0013
+     - 0.033
+     - 0.0010
+     - 0.046
+     - 0.006
      - 0.001
-     - 0.003
-     - 0.76
+     - 0.095
+   * - ss_1v1_0c
+     - 0.039
+     - 0.0010
+     - 0.013
+     - 0.002
+     - 0.001
      - 0.091
    * - ff_1v3_50c
-     - 0.052
-     - 0.0013
-     - 0.078
-     - 0.001
-     - 0.85
+     - 0.034
+     - 0.0010
+     - 0.053
+     - 0.007
+     - 0.017
      - 0.097
 
-The hold creep is the further change of the output from 150 ns to 2 us after stop, which
-the drive does not touch. Before the change the extracted sweep gave an INL of 0.22 ns to
-0.24 ns, a DNL of 0.023 to 0.024 and a droop of 0.12 % to 0.18 %.
+Before the held drive the extracted sweep gave an INL of 0.22 ns to 0.24 ns, a DNL of
+0.023 to 0.024 and a droop of 0.12 % to 0.18 %. The hold creep is the further change of
+the output from 150 ns to 2 us after stop. Without the hold clamp it was 0.76 ns to 0.85 ns.
 
-With the fault cascode_shorted planted, the extracted sweep gives a droop above 0.2 % at
-every corner (2.99 % at ff_1v3_50c) and an INL of 1.56 ns at ff_1v3_50c, below 1.5 ns at
-the other two (signoff run, check faults). The fault is caught by ramp_droop, by lvs of
-tvc_ramp and, by a margin of 0.06 ns at one corner, by ramp_inl.
+With the fault cascode_shorted planted, the extracted sweep gives a droop of 0.54 % to
+3.02 % and an INL of 0.31 ns to 1.57 ns at the three corners (signoff run, check faults).
+The fault is caught by ramp_droop at every corner, by lvs of tvc_ramp and, by a margin of
+0.07 ns at ff_1v3_50c alone, by ramp_inl.
 
 .. list-table:: Review of the drive by two readers who had no part in it
    :header-rows: 1
@@ -357,6 +365,18 @@ tvc_ramp and, by a margin of 0.06 ns at one corner, by ramp_inl.
        both cleared by RST, with RESET = not S, dump switch on = not (S and not P), ramp
        switch on = not (S and P), clamp on = S and P, so that each edge changes one bit
        and no state turns both steering switches off.
+
+Hold clamp
+~~~~~~~~~~
+
+Once the ramp switch is off, XR keeps bleeding through the ramp cascode into the array,
+and the held output creeps. A transmission gate (nfet_01v8_lvt and pfet_01v8_lvt, each
+1 um by 0.35 um) joins XR to the dump node while the array holds. HOLD rises and HOLDB falls
+1 ns after the ramp switch turns off at STOP, and they return when RST is next asserted, 1 ns
+before the ramp switch turns on again. With XR at the dump node, which the buffer holds at
+the ramp voltage, the ramp cascode has no VSD and carries no current, and the charge that
+XR gives up goes to the buffer. The clamp adds the ports HOLD and HOLDB to tvc_ramp, and
+the control logic drives them from the state that holds the array.
 
 Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
