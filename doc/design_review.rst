@@ -364,7 +364,8 @@ The fault is caught by ramp_droop at every corner, by lvs of tvc_ramp and, by a 
      - A rule for tvc_logic: a set flop S (START, when not stopped) and a stop flop P (STOP),
        both cleared by RST, with RESET = not S, dump switch on = not (S and not P), ramp
        switch on = not (S and P), clamp on = S and P, so that each edge changes one bit
-       and no state turns both steering switches off.
+       and no state turns both steering switches off. The ramp switch turns off 1 ns after
+       the dump switch turns on, and the clamp 1 ns after that (see the hold clamp).
 
 Hold clamp
 ~~~~~~~~~~
@@ -377,6 +378,53 @@ before the ramp switch turns on again. With XR at the dump node, which the buffe
 the ramp voltage, the ramp cascode has no VSD and carries no current, and the charge that
 XR gives up goes to the buffer. The clamp adds the ports HOLD and HOLDB to tvc_ramp, and
 the control logic drives them from the state that holds the array.
+
+.. list-table:: Review of the hold clamp by a reader who had no part in it
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - No.
+     - Finding and figures
+     - Severity
+     - Outcome
+   * - C1
+     - Both claims hold on the drawn layout. The creep from 150 ns to 2 us fell from
+       0.76 ns to 0.85 ns to 0.017 ns or less (0.045 ns or less to 5 us), and the offset
+       drift from 0 C to 50 C from 0.59 ns to 0.62 ns to 0.24 ns to 0.30 ns. The slope's own
+       drift (80 ppm/C to 91 ppm/C with ideal bias) is the same with and without.
+     - none
+     - None needed.
+   * - C2
+     - The clamp's charge when HOLD rises grows almost linearly with D, through the 5.2 fF
+       of wiring between XR and RAMP and the cascode's conduction at high D: a gain error
+       of 0.18 %, which the trim takes up. INL stays at 0.039 ns or less.
+     - low
+     - None needed.
+   * - C3
+     - Off-state leakage of the clamp at ff_1v3_50c is 22 pA or less, 6 ppm of the ramp
+       current, and leaves INL and droop unchanged.
+     - none
+     - None needed.
+   * - C4
+     - If HOLDB falls after HOLD rises, the nfet alone joins XR to the dump node and is
+       weak at high ramp voltages: the droop at tt reached 0.221 % at 1 ns of lag and
+       0.385 % at 2 ns. HOLDB leading by 1 ns is harmless. A later or earlier HOLD moves
+       the offset by 0.3 ns to 0.5 ns for each ns.
+     - medium
+     - A rule for tvc_logic: HOLDB falls no later than 0.2 ns after HOLD rises, edge
+       included, and HOLD follows STOP by a short, fixed delay.
+   * - C5
+     - The clamp ties XR to the buffer's output, so the buffer's offset during hold sets a
+       small VSD on the ramp cascode. At D = 500 ns and ss_1v1_0c, +5 mV gave 0.043 ns of
+       creep to 2 us and +20 mV gave 0.24 ns. With a buffer macromodel in place of the
+       ideal follower, DNL rose from 0.0014 to 0.0048.
+     - low
+     - A rule for tvc_ota: its offset stays within 10 mV. The buffered bench checks the
+       clamp with the real buffer.
+   * - C6
+     - The logic rule H7 and the bench gave the clamp's timing in two different ways.
+     - low
+     - H7 now states the bench's timing.
 
 Rules for the current reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
