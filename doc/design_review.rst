@@ -24,7 +24,8 @@ A finding whose part is not built yet names that part. Its test is written with 
    * - 2
      - Trim window too narrow at the passive crossings
      - Not built yet (tvc_iref and the calibration routine). The passive crossings of
-       signoff/tvc_pvt.toml and calibration cases at 0.6 and 1.5 times the target slope.
+       signoff/tvc_pvt.toml and calibration cases at 0.6 and 1.61 times the target slope
+       (rule R3 below).
    * - 3
      - Reference follower starved at ss, 1.1 V, 0 C
      - Not built yet (tvc_iref). The reference bench and the start-up bench.
@@ -47,8 +48,10 @@ A finding whose part is not built yet names that part. Its test is written with 
        missing label and an empty GDS.
    * - 8
      - Make-before-break overlap drains the array into a dump node at AVSS
-     - The ramp bench drives every conversion with 1 ns of overlap and holds the dump node
-       at the ramp voltage. The buffered bench with the real buffer comes with tvc_ota.
+     - The ramp bench holds the dump node at the ramp voltage and turns the ramp switch off
+       1 ns after the dump switch turns on at every stop. With the steering pair ahead of
+       the cascodes the split during the overlap no longer depends on the dump node's
+       voltage (S6 below). The buffered bench with the real buffer comes with tvc_ota.
    * - 9
      - res_xhigh_po loses its temperature coefficient in ngspice
      - Not built yet (tvc_iref). The resistor probe bench and shift_card_ns.
@@ -149,9 +152,8 @@ drain and source.
        by a further 0.37 ns, 0.34 ns and 0.41 ns from 150 ns to 5 us after stop (1.45 ns in
        the 2000 ns range). In the plan's order the creep is below 0.01 ns.
      - medium
-     - The channel's output is read at a fixed 150 ns after STOP, which the datasheet
-       states. The ramp bench reports hold_creep_ns, the creep from 150 ns to 2 us after
-       stop. Open as a weakness.
+     - Fixed by the hold clamp (below). The ramp bench reports hold_creep_ns, the creep
+       from 150 ns to 2 us after stop, gated by ramp_hold_creep.
    * - S5
      - The offset depends on the time the channel waits before START, because the ramp
        cascode's source decays while it is off: -0.30 ns, -0.29 ns and -0.23 ns between
@@ -212,11 +214,11 @@ long, the first point stood 0.22 ns off the line and the DNL was 0.024 against a
 0.03 at all three corners. The review above found the dependence on the waiting time (S5).
 
 The reset switch and both steering switches are now on from RST until START. The ramp
-cascode carries part of the current into the reset switch, which holds the array at AVSS,
-so XR sits at its working level until the conversion begins. START opens the reset switch
+cascode carries part of the current into the reset switch, which holds the array near
+AVSS, so XR sits at its working level until the conversion begins. START opens the reset switch
 and turns the dump switch off together, and STOP turns the dump switch on and the ramp
-switch off 1 ns later. The array is therefore held at AVSS while the channel is armed, and
-not only while RST is high. The control logic, when it is built, must drive the three
+switch off 1 ns later. The array is therefore held near AVSS while the channel is armed,
+and not only while RST is high. The control logic, when it is built, must drive the three
 switches this way. The reset switch is four 2 um units in parallel, so that the current
 it carries while the channel is armed leaves a small voltage on the array.
 
