@@ -20,6 +20,15 @@ def bench_at_tt():
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.eE]+)", line[1])}
 
 
+def batch(deck):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "deck.spice"
+        path.write_text(deck)
+        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
+
+
 def operating_point(ramp_volts):
     """VSD - VDSAT of one source output device, with the array held at ramp_volts."""
     deck = f"""* source margin at a held ramp voltage
@@ -42,12 +51,7 @@ print 1.2 - v(xdut.src) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsa
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "op.spice"
-        path.write_text(deck)
-        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
+    done = batch(deck)
     found = re.search(r"^1\.2 - v\(xdut\.src\).* = (\S+)", done.stdout, re.M)
     if done.returncode != 0 or not found:
         raise AssertionError(f"the operating point failed:\n{done.stdout}\n{done.stderr}")
@@ -97,12 +101,7 @@ xdut avdd 0 vbp vbc gramp gdump reset dump ramp hold holdb tvc_ramp
 .control
 tran 1n {reads['late'] + 10}n 0 1n
 """ + "".join(f"meas tran {name} find v(ramp) at={at}n\n" for name, at in reads.items()) + ".endc\n.end\n"
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "three.spice"
-        path.write_text(deck)
-        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
+    done = batch(deck)
     found = {name: float(value) for name, value in re.findall(r"^(short|long|late)\s+=\s+(\S+)", done.stdout, re.M)}
     if done.returncode != 0 or len(found) != 3:
         raise AssertionError(f"the three conversions failed:\n{done.stdout}\n{done.stderr}")
