@@ -36,6 +36,26 @@ the run ends SIGNOFF OPEN, and signoff/pending lists each open item with its rea
 | tests | cases written here, fixtures taken from elsewhere, fault patches, unit tests |
 | doc | design review and reports |
 
+## tvc_ramp
+
+The source current flows through a steering pair into one of two matched cascodes, whose
+drains are the array and the dump node. The design review (doc/design_review.rst) gives the
+reasons for this order, for the drive below and for the hold clamp.
+
+| Port | Direction | Function |
+|---|---|---|
+| AVDD | supply | 1.1 V to 1.3 V |
+| AVSS | ground | substrate, array bottom plates |
+| VBP | bias | source diode, 3.72 uA drawn out of it |
+| VBC | bias | cascode bias diode, 1 uA drawn out of it |
+| GRAMP | input | ramp switch, on when low |
+| GDUMP | input | dump switch, on when low |
+| RESET | input | reset switch, on when high |
+| DUMP | inout | dump node, held at the ramp voltage by the buffer |
+| RAMP | output | the array's top plates |
+| HOLD | input | hold clamp nfet, on when high |
+| HOLDB | input | hold clamp pfet, on when low |
+
 ## Ramp bench
 
 The ramp bench (bench/ramp.tcl) drives one ngspice session on the extracted tvc_ramp. It
