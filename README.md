@@ -39,7 +39,7 @@ the run ends SIGNOFF OPEN, and signoff/pending lists each open item with its rea
 ## tvc_ramp
 
 The source current flows through a steering pair into one of two matched cascodes, whose
-drains are the array and the dump node. The design review (doc/design_review.rst) gives the
+drains are the array and the dump node. The design review, in Changes to the plan, gives the
 reasons for this order, for the drive below and for the hold clamp.
 
 | Port | Direction | Function |
