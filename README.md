@@ -6,7 +6,8 @@ those primitives. The channel converts the time between a start edge and a stop 
 held voltage with a slope of 1.2 mV/ns over a 500 ns range.
 
 The ramp core is built so far: the cascoded source array (cc_mirror), the steering pair, the
-ramp and dump cascodes, the reset switch and the 3.1 pF unit-capacitor array (cap_array),
+ramp and dump cascodes, the reset switch, the hold clamp and the 3.1 pF unit-capacitor array
+(cap_array),
 together as tvc_ramp. Every other block of the channel is on the pending list.
 
 ## Set-up
