@@ -7,8 +7,7 @@ held voltage with a slope of 1.2 mV/ns over a 500 ns range.
 
 The ramp core is built so far: the cascoded source array (cc_mirror), the steering pair, the
 ramp and dump cascodes, the reset switch, the hold clamp and the 3.1 pF unit-capacitor array
-(cap_array),
-together as tvc_ramp. Every other block of the channel is on the pending list.
+(cap_array), together as tvc_ramp. Every other block of the channel is on the pending list.
 
 ## Set-up
 
