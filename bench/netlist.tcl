@@ -65,7 +65,6 @@ proc netlist::expand {circuits name prefix map} {
     foreach words [dict get $circuits $name lines] {
         set instance [string tolower [lindex $words 0]]
         set nodes {}
-        set model ""
         foreach word [lrange $words 1 end] {
             if {[string first = $word] >= 0} {
                 break
