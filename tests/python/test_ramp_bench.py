@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 import unittest
@@ -7,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build" / "signoff" / "tvc.sim.ramp" / "spec" / "ramp" / "tt"
+CASES = ROOT / "tests" / "cases"
 
 
 def bench_at_tt():
@@ -18,6 +20,30 @@ def bench_at_tt():
     if not line:
         raise AssertionError(f"no figures from the ramp bench:\n{done.stdout}")
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.eE]+)", line[1])}
+
+
+def patched_bench(case):
+    """Figures of a copy of bench/ with one patch from tests/cases, run at tt on the netlists of bench_at_tt."""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        shutil.copytree(ROOT / "bench", folder / "bench")
+        done = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "-p1", "-d", str(folder), "-i", str(CASES / case)],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise AssertionError(f"{case} does not apply to bench/ramp.tcl:\n{done.stdout}\n{done.stderr}")
+
+        # the environment that signoff gives a command bench
+        (folder / "run").mkdir()
+        environment = os.environ | {
+            "SIGNOFF_NETLIST": str(RUN / "cells.spice"), "SIGNOFF_HEADER": str(RUN / "header.spice"),
+            "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+            "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": str(RUN.parents[2] / "spice"), "OPENBLAS_NUM_THREADS": "1"}
+        done = subprocess.run(["tclsh", str(folder / "bench" / "ramp.tcl")], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    if done.returncode != 0 or not {"slope_mv_per_ns", "armed_shift_ns", "hold_creep_ns"} <= figures.keys():
+        raise AssertionError(f"the ramp bench with {case} failed:\n{done.stdout}\n{done.stderr}")
+    return figures
 
 
 def batch(deck):
@@ -58,8 +84,12 @@ print 1.2 - v(xdut.src) - abs(@m.xdut.xsrc.xb1.msky130_fd_pr__pfet_01v8_lvt[vdsa
     return float(found[1])
 
 
-def independent_run():
-    """Three 300 ns conversions drawn apart from the bench: held outputs after 50 ns and 10 us armed, and 2 us after stop."""
+def independent_run(clamp=True, ramp_on_while_armed=True):
+    """Three 300 ns conversions drawn apart from the bench: held outputs after 50 ns and 10 us armed, and 2 us after stop.
+
+    clamp=False leaves HOLD low and HOLDB high throughout. ramp_on_while_armed=False turns the ramp switch off from
+    the end of reset until 1 ns before START, with the reset and dump switches still on.
+    """
     vdd, edge, times = 1.2, 0.2, []
     reset, gramp, gdump, hold, holdb = [(0, vdd)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, vdd)]
 
@@ -74,13 +104,17 @@ def independent_run():
             step(holdb, time, vdd)
             step(gramp, time + 1, 0)
         start = time + 200 + armed
+        if not ramp_on_while_armed:
+            step(gramp, time + 200, vdd)
+            step(gramp, start - 1, 0)
         step(reset, start, 0)
         step(gdump, start, vdd)
         stop = start + 300
         step(gdump, stop, 0)
         step(gramp, stop + 1, vdd)
-        step(hold, stop + 2, vdd)
-        step(holdb, stop + 2, 0)
+        if clamp:
+            step(hold, stop + 2, vdd)
+            step(holdb, stop + 2, 0)
         times.append(stop)
         time = stop + 155
     pwl = lambda points: " ".join(f"{t:.3f}n {v}" for t, v in points)
@@ -132,6 +166,22 @@ class RampBench(unittest.TestCase):
         self.assertLess(abs(self.figures["hold_creep_ns"] - creep), 0.01)
         shift = abs(held["long"] - held["short"]) / volts_per_ns
         self.assertLess(abs(self.figures["armed_shift_ns"] - shift), 0.01)
+
+    # With each patch the figure is some 30 times the absolute tolerance above, and both runs agree to
+    # better than 0.1 % at tt, so 10 % still fails a halved or doubled figure.
+    def test_hold_creep_with_the_clamp_open(self):
+        bench = patched_bench("ramp_clamp_open.patch")
+        held = independent_run(clamp=False)
+        creep = abs(held["late"] - held["long"]) / (bench["slope_mv_per_ns"] / 1000)
+        self.assertGreater(creep, 0.1)
+        self.assertLess(abs(bench["hold_creep_ns"] / creep - 1), 0.1)
+
+    def test_armed_shift_with_the_ramp_switch_off_while_armed(self):
+        bench = patched_bench("ramp_armed_ramp_off.patch")
+        held = independent_run(ramp_on_while_armed=False)
+        shift = abs(held["long"] - held["short"]) / (bench["slope_mv_per_ns"] / 1000)
+        self.assertGreater(shift, 0.1)
+        self.assertLess(abs(bench["armed_shift_ns"] / shift - 1), 0.1)
 
 
 if __name__ == "__main__":
