@@ -124,4 +124,19 @@ foreach name {cap_unit cap_dummy} {
     finish $name 0 0 1600 1600
 }
 
+# res_xhigh_po W=0.69 L=2 standing upright, 1.2 x 6.76 um; the body is drawn
+# 1.84 um long, which Magic extracts as l = 2 after adding the heads' 0.16 um
+foreach name {res_unit res_dummy} {
+    begin $name
+    device res_xhigh_po_0p69 {w 0.69 l 2}
+    if {$name eq "res_dummy"} {
+        rect metal1 -59 -189 59 189
+        terminal TIE metal1 -59 -610 59 610
+    } else {
+        terminal A metal1 -59 189 59 610
+        terminal B metal1 -59 -610 59 -189
+    }
+    finish $name -120 -676 120 676
+}
+
 quit -noprompt

@@ -52,11 +52,18 @@ xst2b ST2 TCSEL1 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 xst3a T27 TCSEL0 ST3 AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 xst3b ST3 TCSEL1 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 
-* cascode bias sink
-xvb1 VBC VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-xvb2 VBC VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-xvb3 VBC VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-xvb4 VBC VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+* cascode bias sink: cascodes on VN2 hold the lower devices near 80 mV, so the sink works down to 0.12 V
+xpv VD VP2 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xvc0 VD VN2 VX0 AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+xvb0 VX0 VD AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xvc1 VBC VN2 VX AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+xvc2 VBC VN2 VX AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+xvc3 VBC VN2 VX AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+xvc4 VBC VN2 VX AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+xvb1 VX VD AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xvb2 VX VD AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xvb3 VX VD AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xvb4 VX VD AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 
 * start-up: the supply ramp lifts ST, which pulls VP2 down until VN2 discharges ST
 xcs AVDD ST AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4

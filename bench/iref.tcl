@@ -1,0 +1,89 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench ngspice.tcl]
+source [file join $root bench netlist.tcl]
+source [file join $root bench iref_figures.tcl]
+
+foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        puts stderr "iref: $name is not set"
+        exit 1
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set corner_temp $env(SIGNOFF_TEMP)
+set temps {0 27 50}
+
+# the follower, and the device that adds the ptat share at its source
+set devices [netlist::devices $env(SIGNOFF_NETLIST) tvc_iref]
+set follower [netlist::select $devices nfet_03v3_nvt d IU]
+set share [netlist::select $devices nfet_01v8_lvt g VN2 d NA]
+foreach {group found} [list follower $follower share $share] {
+    if {[llength $found] != 1} {
+        puts stderr "iref: [llength $found] $group devices found in $env(SIGNOFF_NETLIST), 1 expected"
+        exit 1
+    }
+}
+set follower [lindex $follower 0]
+set share [lindex $share 0]
+set follower_source "v([netlist::node xdut [dict get $follower s]])"
+set share_current "@m.xdut.[dict get $share path].m[dict get $share model]\[id\]"
+
+# setting 0; a wide pfet at L = 0.35 um stands for the mirror input on IU
+set deck [file join $env(SIGNOFF_DIR) iref.spice]
+set out [open $deck w]
+puts $out "* tvc_iref operating point"
+puts $out ".include \"$env(SIGNOFF_HEADER)\""
+puts $out ".include \"$env(SIGNOFF_NETLIST)\""
+puts $out "vdd avdd 0 $vdd"
+puts $out "vtcsel0 tcsel0 0 0"
+puts $out "vtcsel1 tcsel1 0 0"
+puts $out "xin mi mi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35"
+puts $out "viu mi iu 0"
+puts $out "vvbc vbc 0 0.4"
+puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
+puts $out ".nodeset v(xdut.vn2)=0.45 v(xdut.st)=0"
+puts $out ".end"
+close $out
+
+set session [ngspice::open]
+ngspice::send $session "source $deck"
+
+proc at_temp {session temp} {
+    ngspice::send $session "set temp = $temp"
+    ngspice::send $session op
+}
+
+set iu {}
+set added {}
+foreach temp $temps {
+    at_temp $session $temp
+    dict set iu $temp [ngspice::value $session "i(viu)"]
+    dict set added $temp [ngspice::value $session $share_current]
+}
+
+at_temp $session $corner_temp
+set corner_iu [ngspice::value $session "i(viu)"]
+set follower_vds [expr {[ngspice::value $session "v(iu)"] - [ngspice::value $session $follower_source]}]
+set supply [expr {-[ngspice::value $session "i(vdd)"]}]
+set sink_high [expr {-[ngspice::value $session "i(vvbc)"]}]
+ngspice::send $session "alter vvbc dc = 0.12"
+ngspice::send $session op
+set sink_low [expr {-[ngspice::value $session "i(vvbc)"]}]
+ngspice::close $session
+
+# branch coefficients from 0 C to 27 C, for the hand combination
+set resistor {}
+foreach temp $temps {
+    dict set resistor $temp [expr {[dict get $iu $temp] - [dict get $added $temp]}]
+}
+puts [format "iu_ua = %.6g" [expr {$corner_iu * 1e6}]]
+puts [format "drift_ppm_per_c = %.6g" [iref::drift $iu]]
+puts [format "drift_0c_ppm_per_c = %.6g" [iref::segment $iu 0]]
+puts [format "drift_50c_ppm_per_c = %.6g" [iref::segment $iu 50]]
+puts [format "share_ptat = %.6g" [expr {[dict get $added 27] / [dict get $iu 27]}]]
+puts [format "tc_vgs_branch_ppm_per_c = %.6g" [iref::segment $resistor 0]]
+puts [format "tc_ptat_branch_ppm_per_c = %.6g" [iref::segment $added 0]]
+puts [format "follower_vds_v = %.6g" $follower_vds]
+puts [format "supply_ua = %.6g" [expr {$supply * 1e6}]]
+puts [format "vbc_ua = %.6g" [expr {$sink_high * 1e6}]]
+puts [format "vbc_error_pct = %.6g" [iref::sink_error $sink_low $sink_high]]

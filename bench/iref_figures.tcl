@@ -1,0 +1,96 @@
+namespace eval iref {
+    variable reference_temp 27
+}
+
+proc iref::number {value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "iref: '$value' is not a number"
+    }
+    return $value
+}
+
+# signed drift from the reference temperature to temp, ppm/C
+proc iref::segment {currents temp} {
+    variable reference_temp
+    foreach at [list $reference_temp $temp] {
+        if {![dict exists $currents $at]} {
+            error "iref: no current at $at C"
+        }
+    }
+    if {$temp == $reference_temp} {
+        error "iref: a drift needs a temperature other than $reference_temp C"
+    }
+    set reference [number [dict get $currents $reference_temp]]
+    set current [number [dict get $currents $temp]]
+    if {$reference <= 0} {
+        error "iref: the current at $reference_temp C is not positive ($reference)"
+    }
+    return [expr {($current / $reference - 1) / ($temp - $reference_temp) * 1e6}]
+}
+
+# largest |drift| over every temperature but the reference, ppm/C
+proc iref::drift {currents} {
+    variable reference_temp
+    set found {}
+    foreach temp [dict keys $currents] {
+        if {$temp != $reference_temp} {
+            lappend found [expr {abs([segment $currents $temp])}]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "iref: a drift needs a temperature other than $reference_temp C"
+    }
+    return [greatest $found]
+}
+
+proc iref::greatest {values} {
+    if {[llength $values] == 0} {
+        error "iref: no value to compare"
+    }
+    set result ""
+    foreach value $values {
+        number $value
+        if {$result eq "" || $value > $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# change of a sink current between two drain voltages, percent
+proc iref::sink_error {low high} {
+    number $low
+    number $high
+    if {$high <= 0} {
+        error "iref: the sink current at the higher voltage is not positive ($high)"
+    }
+    return [expr {abs($low / $high - 1) * 100}]
+}
+
+# time after start from which every sample stays within band (a fraction) of final;
+# a trace that ends outside the band settles at the end of the window
+proc iref::settle {times values final band start} {
+    foreach value [list $final $band $start] {
+        number $value
+    }
+    if {$final <= 0} {
+        error "iref: the final value is not positive ($final)"
+    }
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        error "iref: [llength $times] times and [llength $values] samples"
+    }
+    set last $start
+    set previous ""
+    foreach time $times value $values {
+        number $time
+        number $value
+        if {$previous ne "" && $time <= $previous} {
+            error "iref: sample times do not rise at $time"
+        }
+        set previous $time
+        if {$time >= $start && abs($value / $final - 1) > $band} {
+            set last $time
+        }
+    }
+    return [expr {$last - $start}]
+}

@@ -1,0 +1,81 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench ngspice.tcl]
+source [file join $root bench netlist.tcl]
+source [file join $root bench iref_figures.tcl]
+
+foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "startup: $name is not set"
+        exit 1
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+
+# timing, us
+set delay 1
+set ramps {1 100}
+set window 150
+set sample 1
+set band 0.01
+
+# the start-up branch: the device that pulls VP2 down while ST is high, and the one that discharges ST
+set devices [netlist::devices $env(SIGNOFF_NETLIST) tvc_iref]
+set branch [concat [netlist::select $devices nfet_01v8_lvt g ST] [netlist::select $devices nfet_01v8_lvt d ST]]
+if {[llength $branch] != 2} {
+    puts stderr "startup: [llength $branch] start-up devices found in $env(SIGNOFF_NETLIST), 2 expected"
+    exit 1
+}
+set currents [lmap device $branch {
+    string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
+}]
+
+set settles {}
+set leaks {}
+foreach ramp $ramps {
+    set top [expr {$delay + $ramp}]
+    set end [expr {$top + $window}]
+    set deck [file join $env(SIGNOFF_DIR) startup_$ramp.spice]
+    set out [open $deck w]
+    puts $out "* tvc_iref start-up, AVDD ramped in $ramp us"
+    puts $out ".include \"$env(SIGNOFF_HEADER)\""
+    puts $out ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $out "vdd avdd 0 dc $vdd pwl(0 0 ${delay}u 0 ${top}u $vdd)"
+    puts $out "vtcsel0 tcsel0 0 0"
+    puts $out "vtcsel1 tcsel1 0 0"
+    puts $out "xin mi mi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35"
+    puts $out "viu mi iu 0"
+    puts $out "vvbc vbc 0 0.4"
+    puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
+    puts $out ".nodeset v(xdut.vn2)=0.45 v(xdut.st)=0"
+    puts $out ".end"
+    close $out
+
+    set session [ngspice::open]
+    ngspice::send $session "source $deck"
+
+    # the operating point at the full supply, from the working state
+    ngspice::send $session op
+    set final [ngspice::value $session "i(viu)"]
+
+    ngspice::send $session "save i(viu) [join $currents]"
+    ngspice::send $session "tran 0.2u ${end}u 0 0.2u uic"
+    set times {}
+    set values {}
+    for {set time $delay} {$time <= $end + 1e-9} {set time [expr {$time + $sample}]} {
+        lappend times $time
+        lappend values [ngspice::measure [ngspice::send $session "meas tran sample find i(viu) at=${time}u"] sample]
+    }
+    set leak 0
+    foreach current $currents {
+        set leak [expr {$leak + abs([ngspice::measure [ngspice::send $session "meas tran leak find $current at=${end}u"] leak])}]
+    }
+    ngspice::close $session
+
+    set settle [iref::settle $times $values $final $band $top]
+    puts [format "settle_%dus_ramp_us = %.6g" $ramp $settle]
+    puts [format "branch_%dus_ramp_na = %.6g" $ramp [expr {$leak * 1e9}]]
+    lappend settles $settle
+    lappend leaks [expr {$leak * 1e9}]
+}
+puts [format "settle_us = %.6g" [iref::greatest $settles]]
+puts [format "branch_na = %.6g" [iref::greatest $leaks]]
