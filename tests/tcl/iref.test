@@ -1,0 +1,103 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root bench iref_figures.tcl]
+
+proc ppm {value} {
+    format %.1f $value
+}
+
+# drift
+
+test iref-segment-1 {a signed drift by hand} -body {
+    list [ppm [iref::segment {0 1.0027 27 1.0 50 1.0023} 0]] [ppm [iref::segment {0 1.0027 27 1.0 50 1.0023} 50]]
+} -result {-100.0 100.0}
+
+test iref-drift-1 {the larger drift whichever end holds it} -body {
+    list [ppm [iref::drift {0 1.00405 27 1.0 50 1.0023}]] [ppm [iref::drift {0 1.0027 27 1.0 50 0.99655}]]
+} -result {150.0 150.0}
+
+test iref-drift-2 {just past the 150 ppm/C limit at either end} -body {
+    list [expr {[iref::drift {0 1.004077 27 1.0 50 1.0}] > 150}] [expr {[iref::drift {0 1.0 27 1.0 50 1.003473}] > 150}] \
+        [expr {[iref::drift {0 1.004023 27 1.0 50 1.0}] > 150}] [expr {[iref::drift {0 1.0 27 1.0 50 1.003427}] > 150}]
+} -result {1 1 0 0}
+
+test iref-drift-3 {the reference current's scale does not matter} -body {
+    ppm [iref::drift {0 2.0081e-6 27 2e-6 50 2e-6}]
+} -result 150.0
+
+test iref-drift-4 {no current at 27 C fails} -body {
+    iref::drift {0 1.0 50 1.0}
+} -returnCodes error -result {iref: no current at 27 C}
+
+test iref-drift-5 {only the reference temperature fails} -body {
+    iref::drift {27 1.0}
+} -returnCodes error -result {iref: a drift needs a temperature other than 27 C}
+
+test iref-drift-6 {a garbled current fails} -body {
+    iref::drift {0 1.0 27 1.0 50 nan}
+} -returnCodes error -result {iref: 'nan' is not a number}
+
+test iref-drift-7 {a zero reference current fails} -body {
+    iref::drift {0 1.0 27 0 50 1.0}
+} -returnCodes error -result {iref: the current at 27 C is not positive (0)}
+
+test iref-greatest-1 {the greatest in both orders} -body {
+    list [iref::greatest {1 3 2}] [iref::greatest {3 1 2}] [iref::greatest {-5 -2}]
+} -result {3 3 -2}
+
+test iref-greatest-2 {an empty list fails} -body {
+    iref::greatest {}
+} -returnCodes error -result {iref: no value to compare}
+
+# sink
+
+test iref-sink-1 {just past the 2 % limit either way} -body {
+    list [expr {[iref::sink_error 0.9799 1.0] > 2}] [expr {[iref::sink_error 1.0201 1.0] > 2}] \
+        [expr {[iref::sink_error 0.9801 1.0] > 2}]
+} -result {1 1 0}
+
+test iref-sink-2 {a garbled sink current fails} -body {
+    iref::sink_error 1e-6 ?
+} -returnCodes error -result {iref: '?' is not a number}
+
+test iref-sink-3 {no current at the higher voltage fails} -body {
+    iref::sink_error 1e-6 0
+} -returnCodes error -result {iref: the sink current at the higher voltage is not positive (0)}
+
+# settling
+
+test iref-settle-1 {the last sample outside the band sets the time} -body {
+    iref::settle {0 1 2 3 4 5} {0 0.5 1.02 0.995 1.0 1.0} 1.0 0.01 1
+} -result 1
+
+test iref-settle-2 {samples before the start do not count} -body {
+    iref::settle {0 1 2 3} {0 0.5 1.0 1.0} 1.0 0.01 2
+} -result 0
+
+test iref-settle-3 {a trace that never arrives settles at the end of the window} -body {
+    iref::settle {0 1 2 3} {0 0 0 0} 1.0 0.01 0
+} -result 3
+
+test iref-settle-4 {just past the band at the last sample} -body {
+    list [iref::settle {0 1 2} {1.0 1.0 1.0101} 1.0 0.01 0] [iref::settle {0 1 2} {1.0 1.0 1.0099} 1.0 0.01 0]
+} -result {2 0}
+
+test iref-settle-5 {unequal lengths fail} -body {
+    iref::settle {0 1 2} {1.0 1.0} 1.0 0.01 0
+} -returnCodes error -result {iref: 3 times and 2 samples}
+
+test iref-settle-6 {times that do not rise fail} -body {
+    iref::settle {0 2 1} {1.0 1.0 1.0} 1.0 0.01 0
+} -returnCodes error -result {iref: sample times do not rise at 1}
+
+test iref-settle-7 {a final value of zero fails} -body {
+    iref::settle {0 1} {0 0} 0 0.01 0
+} -returnCodes error -result {iref: the final value is not positive (0)}
+
+test iref-settle-8 {a garbled sample fails} -body {
+    iref::settle {0 1} {1.0 x} 1.0 0.01 0
+} -returnCodes error -result {iref: 'x' is not a number}
+
+cleanupTests
