@@ -28,7 +28,9 @@ A finding whose part is not built yet names that part. Its test is written with 
        (rule R3 below).
    * - 3
      - Reference follower starved at ss, 1.1 V, 0 C
-     - Not built yet (tvc_iref). The reference bench and the start-up bench.
+     - tvc_iref: iref_headroom (follower VDS at least 0.1 V, 0.21 V at ss_1v1_0c on the
+       schematic) and iref_startup with supply ramps of 1 us and 100 us, at the three CI
+       corners.
    * - 4
      - Merged straps hidden from the victim shift
      - Not built yet (tvc_pair). Two fault entries, one against straps_separate and one
@@ -54,7 +56,42 @@ A finding whose part is not built yet names that part. Its test is written with 
        voltage (S6 below). The buffered bench with the real buffer comes with tvc_ota.
    * - 9
      - res_xhigh_po loses its temperature coefficient in ngspice
-     - Not built yet (tvc_iref). The resistor probe bench and shift_card_ns.
+     - The resistor probe (tests/tcl/card.test) asserts that the kit's body is flat and
+       compares the card's coefficient, emulated through the sheet-resistance parameter,
+       with the card's form by hand within 0.2 % at 1700, 2000 and 2300 Ohm/sq.
+       shift_card_ns comes with the tempco bench.
+
+Findings of the second plan review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - No.
+     - Finding
+     - Test or run that covers it
+   * - T1
+     - A resistor tap for the coarse setting changes the sensing device's current density
+     - tvc_iref runs the sensing device at one density: it is biased by the PTAT loop, and
+       no TCSEL setting changes its current. The coarse mirror and the tempco bench at all
+       four coarse settings come with the trim DAC.
+   * - T2
+     - The card's coefficient depends on the sheet resistance
+     - TCSEL[1:0] and the switches of settings 1 to 3 are in tvc_iref. The card emulation
+       and its resistor probe are in (finding 9). The row iref_tempco_card comes with the
+       card settings.
+   * - T3
+     - The calibration reads leave the buffer's window at the ends of the reach
+     - Not built yet (the calibration routine). Calibration cases at 0.6 and 1.61 times the
+       target.
+   * - T4
+     - The source mirror's ratio falls across the fine codes
+     - Not built yet (the calibration routine and the code sweep). calibration_vs_sweep.
+   * - T5
+     - A subtracted PTAT share cuts the 27 C current
+     - tvc_iref switches the VGS resistor to AVSS at tap T28 or T27 for settings 1 to 3.
+       The row iref_tcsel_match comes with the card settings.
 
 Changes to the plan
 -------------------

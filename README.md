@@ -5,9 +5,12 @@ primitives, and a time-to-voltage converter (TVC) channel on SKY130 at 1.2 V bui
 those primitives. The channel converts the time between a start edge and a stop edge into a
 held voltage with a slope of 1.2 mV/ns over a 500 ns range.
 
-The ramp core is built so far: the cascoded source array (cc_mirror), the steering pair, the
-ramp and dump cascodes, the reset switch, the hold clamp and the 3.1 pF unit-capacitor array
-(cap_array), together as tvc_ramp. Every other block of the channel is on the pending list.
+Two blocks are built so far. The ramp core, tvc_ramp, holds the cascoded source array
+(cc_mirror), the steering pair, the ramp and dump cascodes, the reset switch, the hold clamp
+and the 3.1 pF unit-capacitor array (cap_array). The core of the current reference,
+tvc_iref, holds the PTAT loop, the sensing device and its native follower, the resistor
+string (res_array), the TCSEL switches, the start-up and the cascode bias sink. Every other
+block of the channel is on the pending list.
 
 ## Set-up
 
@@ -79,3 +82,39 @@ for the hold creep.
 | ramp.armed_shift_ns | change of a 300 ns conversion between 50 ns and 10 us armed, in ns |
 | ramp.hold_creep_ns | change of the held output from 150 ns to 2 us after stop, in ns |
 | ramp.headroom_v | smallest margin at 1 ns before the 500 ns stop: VSD - VDSAT of the source and the ramp cascode, and 0.15 V - VSD of the ramp switch |
+
+## tvc_iref
+
+A beta-multiplier loop (a unit nfet_01v8_lvt against eight, with R2 in the source of the
+eight) sets a PTAT current. A copy of it biases the sensing device, an nfet_01v8_lvt in weak
+inversion, whose drain drives the gate of a native nfet_03v3_nvt follower. The follower's
+source is the top of R1, and the pair holds it at the sensing device's VGS, so the follower
+carries VGS / R1. With TCSEL = 0 an NMOS copy of the PTAT current is added at the follower's
+source, and the sum, which nulls the drift under the kit's resistor model, leaves through
+the follower's drain at IU. Settings 1 to 3 subtract a PMOS copy instead and tap R1 to
+AVSS; they are sized roughly and are designed with the card's coefficient next. The
+sensing device's current does not depend on TCSEL. A capacitor from AVDD lifts the start-up
+node while the supply ramps, and no current flows in the start-up branch once the loop
+runs. The design review, in Current reference core, gives the reasons.
+
+| Port | Direction | Function |
+|---|---|---|
+| AVDD | supply | 1.1 V to 1.3 V |
+| AVSS | ground | substrate |
+| TCSEL0, TCSEL1 | input | temperature compensation: 0 for the kit's resistor model, 1 to 3 for the model card at 1700, 2000 and 2300 Ohm/sq |
+| IU | output | the reference current, sunk from the mirror input on IU, about 2.0 uA |
+| VBC | output | the cascode bias sink, about 1 uA PTAT, down to 0.12 V |
+
+The reference benches (bench/iref.tcl, bench/startup.tcl) put a pfet_01v8_lvt diode 15 um
+by 0.35 um on IU as the mirror input. The iref bench finds the operating point at 0 C,
+27 C and 50 C and the VBC sink at 0.4 V and 0.12 V; the start-up bench ramps AVDD from 0 V
+in 1 us and in 100 us and samples IU every 1 us for 150 us.
+
+| Figure | Meaning |
+|---|---|
+| iref.drift_ppm_per_c | largest \|IU(T) / IU(27 C) - 1\| / \|T - 27 C\| for T = 0 C and 50 C |
+| iref.follower_vds_v | VDS of the native follower at the corner's temperature |
+| iref.vbc_error_pct | \|VBC sink current at 0.12 V / at 0.4 V - 1\| |
+| iref.supply_ua | AVDD current, the follower branch included |
+| startup.settle_us | time after the ramp until IU stays within 1 % of its operating point |
+| startup.branch_na | current left in the start-up branch 150 us after the ramp |
