@@ -539,3 +539,91 @@ The factor follows the card's own form from the corner's base sheet resistance, 
 resistor probe first asserts that the body is flat, so that a kit that someday evaluates
 the coefficient is not counted twice. The kit models cap_mim_m3_1 with no temperature
 coefficient, and the datasheet will say so.
+
+Current reference core
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan copies VGS onto R1 with a native follower whose drain is the input of a wide PMOS
+mirror at L = 0.35 um, and takes the reference's output from that mirror's cascoded output
+side. tvc_iref departs from the plan in three places.
+
+The sensing device is biased by a copy of the PTAT loop's current and not by the mirror. In
+the plan's loop the sensing device carries a mirror copy of the current in R1, so the VGS
+resistor that TCSEL switches would change the sensing device's current density with it.
+Here the sensing device and the follower form a local loop that holds the top of R1 at the
+sensing device's VGS, whatever R1 is, and only the PTAT loop needs a start-up. A PMOS
+capacitor (10 um by 10 um) on the follower's gate makes that loop stable; without it IU
+oscillated at all three CI corners in the start-up transient.
+
+The output is the follower's drain (IU), and the PMOS mirror on that branch comes with the
+coarse mirror. A pfet_01v8_lvt at L = 0.35 um in weak inversion changes its current by about
+2 % for each 10 mV of VSD. A cascode holds the copy's VSD fixed while the input diode's VSG
+falls by about 90 mV from 0 C to 50 C, so the copy follows the temperature. In probes on a
+schematic core whose follower current held within 0.3 % from 0 C to 50 C, a 20 um by
+0.35 um mirror whose output cascode sat on VN2 gave copy-to-input ratios of 1.06, 1.30 and
+1.53 at 0 C, 27 C and 50 C at tt. A cascode biased from a replica of the input still left
+the copy rising by 3.6 % at tt and 9.8 % at ff_1v3_50c over the same range, against a row of
+150 ppm/C. The same holds for the coarse mirror, whose outputs must see the input diode's
+VSD.
+
+The PTAT share is added or subtracted at the follower's source, where it changes the
+follower's current, instead of at a separate summing node. With TCSEL = 0 an NMOS copy of
+the PTAT loop's diode (6.3 um by 2 um) sinks current from the follower's source. Settings 1
+to 3 source a PMOS copy of the loop's PMOS diode into it and tap R1 to AVSS at 28 or 27
+units from its top. The PMOS copies are switched in their drains by 1 um by 1 um pfets,
+because 2 um by 0.35 um switches leaked 12.6 nA at tt and 50 C into the follower's source.
+
+The start-up has no static path. A PMOS capacitor from AVDD lifts ST while the supply
+ramps, a switch on ST pulls the PTAT loop's PMOS gate down, and the loop's NMOS gate then
+discharges ST. It starts the loop at every CI corner with ramps of 1 us and 100 us, and
+leaves well under 1 pA in the branch. It does not restart a loop that stops after the
+supply is up; in the schematic the loop also left its zero state with the capacitor
+removed, within 3 us.
+
+The VBC sink is a PTAT current of about 1 uA through low-voltage cascodes whose gates sit on
+VN2, so its lower devices stay near 80 mV. A single nfet_01v8_lvt, 2 um by 2 um or 8 um by
+8 um, changed by 7.9 % or 4.7 % between 0.4 V and 0.12 V; the cascoded sink changes by 1.1 %
+to 1.6 %.
+
+The sensing device is 4 um by 2 um. Among 1, 2, 4 and 8 um widths at L = 2 um and 4 um by
+4 um, the 8 um device gave the least spread between ss_1v1_0c and ff_1v3_50c but a VGS of
+0.43 V at ss_1v1_0c, under the plan's budget of 0.45 V to 0.5 V; the 4 um device gives
+0.46 V. The drift is not linear in temperature: the slope from 0 C to 27 C and the slope
+from 27 C to 50 C differ by about 140 ppm/C, the curvature of VGS at a PTAT bias, so a
+share that balances the two ends leaves about 70 ppm/C at each even at tt.
+
+.. list-table:: Reference core on the schematic (signoff sim --schematic, benches iref and startup), TCSEL = 0
+   :header-rows: 1
+
+   * - Corner
+     - IU (uA)
+     - Drift (ppm/C)
+     - 0 C to 27 C (ppm/C)
+     - 27 C to 50 C (ppm/C)
+     - Follower VDS (V)
+     - VBC sink change (%)
+     - Supply (uA)
+   * - tt
+     - 2.022
+     - 84
+     - -84
+     - 49
+     - 0.489
+     - 1.33
+     - 3.11
+   * - ss_1v1_0c
+     - 2.060
+     - 117
+     - 7
+     - 117
+     - 0.208
+     - 1.15
+     - 3.04
+   * - ff_1v3_50c
+     - 1.975
+     - 127
+     - -127
+     - 13
+     - 0.753
+     - 1.56
+     - 3.17
