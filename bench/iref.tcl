@@ -17,16 +17,19 @@ set temps {0 27 50}
 set devices [netlist::devices $env(SIGNOFF_NETLIST) tvc_iref]
 set follower [netlist::select $devices nfet_03v3_nvt d IU]
 set share [netlist::select $devices nfet_01v8_lvt g VN2 d NA]
-foreach {group found} [list follower $follower share $share] {
-    if {[llength $found] != 1} {
-        puts stderr "iref: [llength $found] $group devices found in $env(SIGNOFF_NETLIST), 1 expected"
-        exit 1
-    }
+if {[llength $follower] != 1} {
+    puts stderr "iref: [llength $follower] followers found in $env(SIGNOFF_NETLIST), 1 expected"
+    exit 1
+}
+if {[llength $share] == 0} {
+    puts stderr "iref: no share device found in $env(SIGNOFF_NETLIST)"
+    exit 1
 }
 set follower [lindex $follower 0]
-set share [lindex $share 0]
 set follower_source "v([netlist::node xdut [dict get $follower s]])"
-set share_current "@m.xdut.[dict get $share path].m[dict get $share model]\[id\]"
+set share_current [join [lmap device $share {
+    string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
+}] " + "]
 
 # setting 0; a wide pfet at L = 0.35 um stands for the mirror input on IU
 set deck [file join $env(SIGNOFF_DIR) iref.spice]

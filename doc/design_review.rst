@@ -567,8 +567,12 @@ the copy rising by 3.6 % at tt and 9.8 % at ff_1v3_50c over the same range, agai
 VSD.
 
 The PTAT share is added or subtracted at the follower's source, where it changes the
-follower's current, instead of at a separate summing node. With TCSEL = 0 an NMOS copy of
-the PTAT loop's diode (6.3 um by 2 um) sinks current from the follower's source. Settings 1
+follower's current, instead of at a separate summing node. With TCSEL = 0 two NMOS copies
+of the PTAT loop's diode, each the diode's own 2 um by 2 um, sink current from the
+follower's source. A single 6.3 um by 2 um copy was tried first: its VT differs from the
+2 um diode's by the narrow-width effect, which cut the copy's coefficient from 2450 ppm/C to
+1350 ppm/C and left 139 ppm/C of curvature and 127 ppm/C of drift at ff_1v3_50c. With unit
+copies the R2 and R1 split of the string moved from 43 and 66 units to 42 and 67. Settings 1
 to 3 source a PMOS copy of the loop's PMOS diode into it and tap R1 to AVSS at 28 or 27
 units from its top. The PMOS copies are switched in their drains by 1 um by 1 um pfets,
 because 2 um by 0.35 um switches leaked 12.6 nA at tt and 50 C into the follower's source.
@@ -589,8 +593,8 @@ The sensing device is 4 um by 2 um. Among 1, 2, 4 and 8 um widths at L = 2 um an
 4 um, the 8 um device gave the least spread between ss_1v1_0c and ff_1v3_50c but a VGS of
 0.43 V at ss_1v1_0c, under the plan's budget of 0.45 V to 0.5 V; the 4 um device gives
 0.46 V. The drift is not linear in temperature: the slope from 0 C to 27 C and the slope
-from 27 C to 50 C differ by about 140 ppm/C, the curvature of VGS at a PTAT bias, so a
-share that balances the two ends leaves about 70 ppm/C at each even at tt.
+from 27 C to 50 C differ by about 100 ppm/C, the curvature of VGS at a PTAT bias, so a
+share that balances the two ends leaves about 50 ppm/C at each even at tt.
 
 .. list-table:: Reference core on the schematic (signoff sim --schematic, benches iref and startup), TCSEL = 0
    :header-rows: 1
@@ -604,26 +608,26 @@ share that balances the two ends leaves about 70 ppm/C at each even at tt.
      - VBC sink change (%)
      - Supply (uA)
    * - tt
-     - 2.022
-     - 84
-     - -84
-     - 49
-     - 0.489
-     - 1.33
-     - 3.11
+     - 1.567
+     - 73
+     - -73
+     - 39
+     - 0.501
+     - 1.34
+     - 2.68
    * - ss_1v1_0c
-     - 2.060
-     - 117
-     - 7
-     - 117
-     - 0.208
+     - 1.590
+     - 69
+     - -26
+     - 69
+     - 0.220
      - 1.15
-     - 3.04
+     - 2.59
    * - ff_1v3_50c
-     - 1.975
-     - 127
-     - -127
-     - 13
-     - 0.753
-     - 1.56
-     - 3.17
+     - 1.542
+     - 96
+     - -96
+     - 3
+     - 0.765
+     - 1.57
+     - 2.76

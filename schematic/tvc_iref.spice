@@ -29,7 +29,8 @@ xi1p T1B TCSEL1 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 xi1n T1B TCSEL1 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 
 * setting 0: ptat share added at the follower source
-xna0 NA VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=2
+xna0 NA VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+xna1 NA VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 xsa0 NA T1B SA AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xsa1 SA T0B FS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 

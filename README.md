@@ -102,7 +102,7 @@ runs. The design review, in Current reference core, gives the reasons.
 | AVDD | supply | 1.1 V to 1.3 V |
 | AVSS | ground | substrate |
 | TCSEL0, TCSEL1 | input | temperature compensation: 0 for the kit's resistor model, 1 to 3 for the model card at 1700, 2000 and 2300 Ohm/sq |
-| IU | output | the reference current, sunk from the mirror input on IU, about 2.0 uA |
+| IU | output | the reference current, sunk from the mirror input on IU, about 1.6 uA |
 | VBC | output | the cascode bias sink, about 1 uA PTAT, down to 0.12 V |
 
 The reference benches (bench/iref.tcl, bench/startup.tcl) put a pfet_01v8_lvt diode 15 um
