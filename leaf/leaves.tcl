@@ -139,4 +139,73 @@ foreach name {res_unit res_dummy} {
     finish $name -120 -676 120 676
 }
 
+# reference leaves: one finger whose source, drain and gate strips all run down to
+# 0.43 um above the cell bottom, so every m2 track of a row reaches every terminal;
+# the diffusion ends 0.77 um below the top edge whatever the width
+proc strap_fet {name kind width length half height dummy} {
+    begin $name
+    device $kind [list w $width l $length nf 1]
+    set pfet [string match pfet* $kind]
+    set top [expr {round($width * 100) - ($pfet ? 36 : 31)}]
+    set pad_low [expr {$top + ($pfet ? 41 : 32)}]
+    set pad_high [expr {$pad_low + 46}]
+    set shift [expr {$top + 154}]
+    set bottom [expr {$shift - round($height * 200)}]
+    set floor [expr {$bottom + 86}]
+    set inner [expr {round($length * 100) + 6}]
+    set outer [expr {$inner + 46}]
+    set pad [expr {max(70, round($length * 100) - 4)}]
+    if {$pfet} {
+        rect nwell -$half $bottom $half $shift
+    }
+    rect metal1 -$outer $floor -$inner $top
+    rect metal1 $inner $floor $outer $top
+
+    # a gate under 0.6 um leaves no room between the strips, so its strip runs down
+    # the left side; at 0.6 um it narrows to keep the vias on the strips 0.14 um clear
+    if {$length >= 0.6} {
+        set strap [expr {$length >= 1 ? 30 : 20}]
+        set gate [list -$strap $floor $strap $pad_high]
+        rect metal1 -$pad $pad_low $pad $pad_high
+    } else {
+        set gate [list -183 $floor -137 $pad_high]
+        rect metal1 -183 $pad_low $pad $pad_high
+    }
+    rect metal1 {*}$gate
+    if {$dummy} {
+        rect metal1 -$outer [expr {$top - 64}] $outer $pad_high
+        terminal TIE metal1 -$outer $floor -$inner $top
+    } else {
+        terminal S metal1 -$outer $floor -$inner $top
+        terminal D metal1 $inner $floor $outer $top
+        terminal G metal1 {*}$gate
+    }
+    finish $name -$half $bottom $half $shift
+}
+
+# nfet rows 5.6 um high
+strap_fet ptat_nfet nfet_01v8_lvt 2 2 300 5.6 0
+strap_fet ptat_dummy nfet_01v8_lvt 2 2 300 5.6 1
+strap_fet startup_nfet nfet_01v8_lvt 1 1 200 5.6 0
+strap_fet inverter_nfet nfet_01v8_lvt 1 0.35 240 5.6 0
+strap_fet setting_nfet nfet_01v8_lvt 2 0.35 240 5.6 0
+strap_fet tap_switch nfet_01v8_lvt 4 0.35 240 5.6 0
+strap_fet follower_native nfet_03v3_nvt 4 0.6 300 5.6 0
+
+# bias sink row 9.6 um high, for 8 um fingers
+strap_fet sink_cascode nfet_01v8_lvt 8 1 200 9.6 0
+strap_fet sink_lower nfet_01v8_lvt 8 4 500 9.6 0
+strap_fet sink_dummy nfet_01v8_lvt 8 4 500 9.6 1
+
+# pfet rows 6.8 um high
+strap_fet ptat_pfet pfet_01v8_lvt 2 4 500 6.8 0
+strap_fet ptat_pfet_dummy pfet_01v8_lvt 2 4 500 6.8 1
+strap_fet share_pfet_1 pfet_01v8_lvt 4.2 4 500 6.8 0
+strap_fet share_pfet_2 pfet_01v8_lvt 4.7 4 500 6.8 0
+strap_fet share_pfet_3 pfet_01v8_lvt 5.3 4 500 6.8 0
+strap_fet startup_cap pfet_01v8_lvt 4 4 500 6.8 0
+strap_fet filter_cap pfet_01v8_lvt 5 10 1100 6.8 0
+strap_fet select_pfet pfet_01v8_lvt 1 1 200 6.8 0
+strap_fet inverter_pfet pfet_01v8_lvt 1 0.35 240 6.8 0
+
 quit -noprompt
