@@ -5,11 +5,11 @@ set map {U res_unit D res_dummy}
 set units [expr {$rows * $columns - 2}]
 
 # junctions brought out, counted in units from P
-set taps {P 0 MID 42 T29 80 T28 81 T27 82 T26 83 F 109}
+set taps {P 0 MID 41 T29 80 T28 81 T27 82 T26 83 F 109}
 
 # m2 tracks above the centre of their row
 set tracks {
-    P {0 -2.0} MID {1 2.0} AVSS {0 2.0}
+    P {0 -2.0} MID {1 -2.0} AVSS {0 2.0}
     T29 {2 -1.6} T27 {2 -2.4} T28 {2 1.3} T26 {2 2.0} F {2 2.7}
 }
 set track_width 0.4
