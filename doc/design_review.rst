@@ -572,7 +572,10 @@ of the PTAT loop's diode, each the diode's own 2 um by 2 um, sink current from t
 follower's source. A single 6.3 um by 2 um copy was tried first: its VT differs from the
 2 um diode's by the narrow-width effect, which cut the copy's coefficient from 2450 ppm/C to
 1350 ppm/C and left 139 ppm/C of curvature and 127 ppm/C of drift at ff_1v3_50c. With unit
-copies the R2 and R1 split of the string moved from 43 and 66 units to 42 and 67. Settings 1
+copies the R2 and R1 split of the string moved from 43 and 66 units to 42 and 67 on the
+schematic. Extraction moved the drift by about -22 ppm/C at every corner (94, 48 and
+128 ppm/C at tt, ss_1v1_0c and ff_1v3_50c with 42 and 67), so the split was set at 41 and
+68 units, which balances the extracted drift. Settings 1
 to 3 source a PMOS copy of the loop's PMOS diode into it and tap R1 to AVSS at 28 or 27
 units from its top. The PMOS copies are switched in their drains by 1 um by 1 um pfets,
 because 2 um by 0.35 um switches leaked 12.6 nA at tt and 50 C into the follower's source.
@@ -596,38 +599,46 @@ The sensing device is 4 um by 2 um. Among 1, 2, 4 and 8 um widths at L = 2 um an
 from 27 C to 50 C differ by about 100 ppm/C, the curvature of VGS at a PTAT bias, so a
 share that balances the two ends leaves about 50 ppm/C at each even at tt.
 
-.. list-table:: Reference core on the schematic (signoff sim --schematic, benches iref and startup), TCSEL = 0
+.. list-table:: Extracted tvc_iref (signoff run, benches iref and startup), TCSEL = 0
    :header-rows: 1
 
    * - Corner
      - IU (uA)
      - Drift (ppm/C)
-     - 0 C to 27 C (ppm/C)
-     - 27 C to 50 C (ppm/C)
+     - PTAT share
      - Follower VDS (V)
+     - VBC sink (uA)
      - VBC sink change (%)
      - Supply (uA)
+     - Start-up (us)
    * - tt
      - 1.567
-     - 73
-     - -73
-     - 39
-     - 0.501
-     - 1.34
-     - 2.68
+     - 52
+     - 0.36
+     - 0.498
+     - 1.14
+     - 1.36
+     - 2.71
+     - 1
    * - ss_1v1_0c
      - 1.590
-     - 69
-     - -26
-     - 69
-     - 0.220
-     - 1.15
-     - 2.59
+     - 82
+     - 0.34
+     - 0.215
+     - 1.02
+     - 1.17
+     - 2.61
+     - 1
    * - ff_1v3_50c
-     - 1.542
-     - 96
-     - -96
-     - 3
-     - 0.765
-     - 1.57
-     - 2.76
+     - 1.540
+     - 87
+     - 0.38
+     - 0.763
+     - 1.25
+     - 1.59
+     - 2.79
+     - 1
+
+The start-up time is the resolution of the bench's 1 us sampling after the faster ramp; after
+the 100 us ramp IU is already settled when the ramp ends. The start-up branch carries
+0.0001 nA to 0.005 nA afterwards.
