@@ -46,7 +46,7 @@ foreach ramp $ramps {
     puts $out "viu mi iu 0"
     puts $out "vvbc vbc 0 0.4"
     puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
-    puts $out ".nodeset v(xdut.vn2)=0.45 v(xdut.st)=0"
+    puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0"
     puts $out ".end"
     close $out
 

@@ -1,5 +1,5 @@
-* res_array: one string of 109 res_xhigh_po units, R2 (41) then R1 (68), a shorted dummy at each end; Tk is k units from F
-.subckt res_array P MID T26 T27 T28 T29 F AVSS
+* res_array: one string of 109 res_xhigh_po units, R2 (61) then R1 (48), a shorted dummy at each end; TP is 26 units from F
+.subckt res_array P MID TP F AVSS
 xd1 AVSS AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr1 P a1 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr2 a1 a2 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
@@ -41,74 +41,74 @@ xr37 a36 a37 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr38 a37 a38 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr39 a38 a39 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr40 a39 a40 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr41 a40 MID AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr42 MID b1 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr43 b1 b2 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr44 b2 b3 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr45 b3 b4 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr46 b4 b5 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr47 b5 b6 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr48 b6 b7 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr49 b7 b8 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr50 b8 b9 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr51 b9 b10 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr52 b10 b11 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr53 b11 b12 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr54 b12 b13 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr55 b13 b14 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr56 b14 b15 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr57 b15 b16 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr58 b16 b17 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr59 b17 b18 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr60 b18 b19 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr61 b19 b20 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr62 b20 b21 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr63 b21 b22 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr64 b22 b23 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr65 b23 b24 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr66 b24 b25 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr67 b25 b26 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr68 b26 b27 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr69 b27 b28 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr70 b28 b29 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr71 b29 b30 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr72 b30 b31 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr73 b31 b32 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr74 b32 b33 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr75 b33 b34 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr76 b34 b35 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr77 b35 b36 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr78 b36 b37 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr79 b37 b38 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr80 b38 T29 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr81 T29 T28 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr82 T28 T27 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr83 T27 T26 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr84 T26 b43 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr85 b43 b44 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr86 b44 b45 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr87 b45 b46 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr88 b46 b47 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr89 b47 b48 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr90 b48 b49 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr91 b49 b50 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr92 b50 b51 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr93 b51 b52 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr94 b52 b53 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr95 b53 b54 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr96 b54 b55 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr97 b55 b56 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr98 b56 b57 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr99 b57 b58 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr100 b58 b59 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr101 b59 b60 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr102 b60 b61 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr103 b61 b62 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr104 b62 b63 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr105 b63 b64 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr106 b64 b65 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr107 b65 b66 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr108 b66 b67 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr109 b67 F AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr41 a40 a41 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr42 a41 a42 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr43 a42 a43 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr44 a43 a44 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr45 a44 a45 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr46 a45 a46 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr47 a46 a47 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr48 a47 a48 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr49 a48 a49 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr50 a49 a50 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr51 a50 a51 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr52 a51 a52 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr53 a52 a53 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr54 a53 a54 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr55 a54 a55 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr56 a55 a56 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr57 a56 a57 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr58 a57 a58 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr59 a58 a59 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr60 a59 a60 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr61 a60 MID AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr62 MID b1 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr63 b1 b2 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr64 b2 b3 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr65 b3 b4 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr66 b4 b5 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr67 b5 b6 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr68 b6 b7 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr69 b7 b8 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr70 b8 b9 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr71 b9 b10 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr72 b10 b11 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr73 b11 b12 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr74 b12 b13 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr75 b13 b14 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr76 b14 b15 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr77 b15 b16 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr78 b16 b17 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr79 b17 b18 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr80 b18 b19 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr81 b19 b20 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr82 b20 b21 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr83 b21 TP AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr84 TP b23 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr85 b23 b24 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr86 b24 b25 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr87 b25 b26 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr88 b26 b27 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr89 b27 b28 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr90 b28 b29 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr91 b29 b30 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr92 b30 b31 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr93 b31 b32 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr94 b32 b33 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr95 b33 b34 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr96 b34 b35 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr97 b35 b36 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr98 b36 b37 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr99 b37 b38 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr100 b38 b39 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr101 b39 b40 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr102 b40 b41 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr103 b41 b42 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr104 b42 b43 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr105 b43 b44 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr106 b44 b45 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr107 b45 b46 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr108 b46 b47 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr109 b47 F AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xd2 AVSS AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-.ends
+.ends res_array
