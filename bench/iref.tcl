@@ -26,6 +26,7 @@ if {[llength $share] == 0} {
     exit 1
 }
 set follower [lindex $follower 0]
+set follower_gate "v([netlist::node xdut [dict get $follower g]])"
 set follower_source "v([netlist::node xdut [dict get $follower s]])"
 set share_current [join [lmap device $share {
     string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
@@ -44,7 +45,7 @@ puts $out "xin mi mi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35"
 puts $out "viu mi iu 0"
 puts $out "vvbc vbc 0 0.4"
 puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
-puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0"
+puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0 $follower_gate=0.5 $follower_source=0.47"
 puts $out ".end"
 close $out
 
@@ -52,8 +53,10 @@ set session [ngspice::open]
 ngspice::send $session "source $deck"
 
 proc at_temp {session temp} {
+    global follower_source vdd
     ngspice::send $session "set temp = $temp"
     ngspice::send $session op
+    iref::running [ngspice::value $session "i(viu)"] [ngspice::value $session $follower_source] $vdd
 }
 
 set iu {}

@@ -94,3 +94,24 @@ proc iref::settle {times values final band start} {
     }
     return [expr {$last - $start}]
 }
+
+# signed change of a current against a reference, percent
+proc iref::match {current reference} {
+    number $current
+    number $reference
+    if {$reference <= 0} {
+        error "iref: the reference current is not positive ($reference)"
+    }
+    return [expr {($current / $reference - 1) * 100}]
+}
+
+# an operating point with the follower off and its source above the rails is a
+# second solution that ngspice can land on; it is never read as a figure
+proc iref::running {iu source vdd} {
+    foreach value [list $iu $source $vdd] {
+        number $value
+    }
+    if {$iu < 1e-7 || $source <= 0.1 || $source >= $vdd} {
+        error "iref: not the running state (IU $iu A, follower source $source V)"
+    }
+}

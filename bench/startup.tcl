@@ -25,6 +25,14 @@ if {[llength $branch] != 2} {
     puts stderr "startup: [llength $branch] start-up devices found in $env(SIGNOFF_NETLIST), 2 expected"
     exit 1
 }
+set follower [netlist::select $devices nfet_03v3_nvt d IU]
+if {[llength $follower] != 1} {
+    puts stderr "startup: [llength $follower] followers found in $env(SIGNOFF_NETLIST), 1 expected"
+    exit 1
+}
+set follower [lindex $follower 0]
+set follower_gate "v([netlist::node xdut [dict get $follower g]])"
+set follower_source "v([netlist::node xdut [dict get $follower s]])"
 set currents [lmap device $branch {
     string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
 }]
@@ -46,7 +54,7 @@ foreach ramp $ramps {
     puts $out "viu mi iu 0"
     puts $out "vvbc vbc 0 0.4"
     puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
-    puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0"
+    puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0 $follower_gate=0.5 $follower_source=0.47"
     puts $out ".end"
     close $out
 
@@ -56,6 +64,7 @@ foreach ramp $ramps {
     # the operating point at the full supply, from the working state
     ngspice::send $session op
     set final [ngspice::value $session "i(viu)"]
+    iref::running $final [ngspice::value $session $follower_source] $vdd
 
     ngspice::send $session "save i(viu) [join $currents]"
     ngspice::send $session "tran 0.2u ${end}u 0 0.2u uic"

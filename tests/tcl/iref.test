@@ -100,4 +100,47 @@ test iref-settle-8 {a garbled sample fails} -body {
     iref::settle {0 1} {1.0 x} 1.0 0.01 0
 } -returnCodes error -result {iref: 'x' is not a number}
 
+# match of a setting's current
+
+test iref-match-1 {a signed change by hand} -body {
+    list [format %.2f [iref::match 1.02e-6 1e-6]] [format %.2f [iref::match 0.97e-6 1e-6]]
+} -result {2.00 -3.00}
+
+test iref-match-2 {just past the 2 % limit either way} -body {
+    list [expr {abs([iref::match 1.0201 1.0]) > 2}] [expr {abs([iref::match 0.9799 1.0]) > 2}] \
+        [expr {abs([iref::match 1.0199 1.0]) > 2}] [expr {abs([iref::match 0.9801 1.0]) > 2}]
+} -result {1 1 0 0}
+
+test iref-match-3 {the worst of the settings in both orders} -body {
+    set one [lmap pair {{1.03 1.0} {0.99 1.0} {1.01 1.0}} {expr {abs([iref::match {*}$pair])}}]
+    set two [lmap pair {{0.99 1.0} {1.01 1.0} {0.97 1.0}} {expr {abs([iref::match {*}$pair])}}]
+    list [format %.2f [iref::greatest $one]] [format %.2f [iref::greatest $two]]
+} -result {3.00 3.00}
+
+test iref-match-4 {a garbled current fails} -body {
+    iref::match 1e-6 inf
+} -returnCodes error -result {iref: 'inf' is not a number}
+
+test iref-match-5 {a zero reference fails} -body {
+    iref::match 1e-6 0
+} -returnCodes error -result {iref: the reference current is not positive (0)}
+
+# the running state
+
+test iref-running-1 {a running operating point passes} -body {
+    iref::running 2.1e-6 0.47 1.2
+} -result {}
+
+test iref-running-2 {the follower off fails} -body {
+    iref::running 1.2e-12 0.47 1.2
+} -returnCodes error -result {iref: not the running state (IU 1.2e-12 A, follower source 0.47 V)}
+
+test iref-running-3 {a follower source above the supply fails} -body {
+    iref::running 2.1e-6 2.25 1.2
+} -returnCodes error -result {iref: not the running state (IU 2.1e-6 A, follower source 2.25 V)}
+
+test iref-running-4 {a garbled voltage fails} -body {
+    iref::running 2.1e-6 - 1.2
+} -returnCodes error -result {iref: '-' is not a number}
+
 cleanupTests
