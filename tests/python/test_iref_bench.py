@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build" / "signoff" / "tvc.sim.iref" / "spec" / "iref" / "tt"
+CARD_RUN = ROOT / "build" / "signoff" / "tvc.sim.tempco_card" / "spec" / "tempco_card" / "tt"
 
 
 def bench_at_tt(bench):
@@ -45,6 +46,7 @@ xmirror top top avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35
 vmeter top iu 0
 vsink vbc 0 0.4
 xdut avdd 0 t0 t1 iu vbc tvc_iref
+.nodeset v(xdut.vn2)=0.58 v(xdut.fs)=0.47 v(xdut.f)=0.5
 .control
 dc vsink 0.12 0.4 0.28
 let vds_v = v(iu) - v(xdut.fs)
@@ -73,6 +75,7 @@ xmirror top top avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35
 vmeter top iu 0
 vsink vbc 0 0.4
 xdut avdd 0 t0 t1 iu vbc tvc_iref
+.nodeset v(xdut.vn2)=0.58 v(xdut.fs)=0.47 v(xdut.f)=0.5
 .control
 save i(vmeter) {devices}
 tran 0.1u 152u 0 0.1u uic
@@ -84,6 +87,55 @@ meas tran injector find @m.xdut.xs3.msky130_fd_pr__nfet_01v8_lvt[id] at=152u
 .end
 """
     return batch(deck, {"early", "late", "pulldown", "injector"})
+
+
+def card_parameters(folder, sheet, temp):
+    """The kit's resistor parameter file with the card's factor applied by hand to the sheet resistance."""
+    step = temp - 25
+    value = sheet * (1 + (-1.47e-3 - 5e-7 * sheet) * step + 2.7e-6 * step * step)
+    header = CARD_RUN / "header.spice"
+    text = header.read_text()
+    found = re.findall(r"^\.include (\S*parameters_res_nom\.spice)$", text, re.M)
+    if len(found) != 1:
+        raise AssertionError(f"{header} includes {len(found)} resistor parameter files")
+    kit = Path(found[0]).read_text()
+    parameters, count = re.subn(r"^\.param sw_sky130_fd_pr__res_xhigh_po_rs = .*$",
+                                f".param sw_sky130_fd_pr__res_xhigh_po_rs = {value!r}", kit, flags=re.M)
+    if count != 1:
+        raise AssertionError(f"the sheet resistance is set {count} times")
+    path = Path(folder) / f"res_{sheet}_{temp}.spice"
+    path.write_text(parameters)
+    return text.replace(found[0], str(path)).replace(".temp 27", f".temp {temp}")
+
+
+def second_card(sheet, setting):
+    """IU of one setting at 0 C and 27 C and of setting 0 at 27 C under the card, drawn apart from the bench."""
+    found = {}
+    with tempfile.TemporaryDirectory() as folder:
+        for temp, levels in ((0, ((setting & 1, setting >> 1),)), (27, ((setting & 1, setting >> 1), (0, 0)))):
+            header = Path(folder) / f"header_{temp}.spice"
+            header.write_text(card_parameters(folder, sheet, temp))
+            for t0, t1 in levels:
+                deck = f"""* tvc_iref under the card
+.include "{header}"
+.include "{CARD_RUN / 'cells.spice'}"
+vdd avdd 0 1.2
+vt0 t0 0 {1.2 * t0}
+vt1 t1 0 {1.2 * t1}
+xmirror top top avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35
+vmeter top iu 0
+vsink vbc 0 0.4
+xdut avdd 0 t0 t1 iu vbc tvc_iref
+.nodeset v(xdut.vn2)=0.58 v(xdut.fs)=0.47 v(xdut.f)=0.5
+.control
+op
+let current = i(vmeter)
+print current
+.endc
+.end
+"""
+                found[(temp, t0, t1)] = batch(deck, {"current"})["current"]
+    return found
 
 
 class IrefBench(unittest.TestCase):
@@ -114,6 +166,27 @@ class IrefBench(unittest.TestCase):
         self.assertLess(abs(run["early"] / run["late"] - 1), 0.01)
         branch = (abs(run["pulldown"]) + abs(run["injector"])) * 1e9
         self.assertAlmostEqual(figures["branch_1us_ramp_na"], branch, delta=max(0.1 * branch, 1e-4))
+
+
+class CardBench(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = bench_at_tt("tempco_card")
+
+    def test_drift_against_a_hand_combination_of_the_branches(self):
+        # the resistor carries IU and the copies' current, so IU's drift is their weighted difference
+        share = self.figures["share_copy"]
+        hand = (1 + share) * self.figures["tc_resistor_branch_ppm_per_c"] - share * self.figures["tc_copy_branch_ppm_per_c"]
+        self.assertAlmostEqual(self.figures["drift_s2_0c_ppm_per_c"], hand, delta=2)
+        swapped = (1 + share) * self.figures["tc_resistor_branch_ppm_per_c"] + share * self.figures["tc_copy_branch_ppm_per_c"]
+        self.assertGreater(abs(swapped - hand), 1000)
+
+    def test_setting_2_against_a_second_run(self):
+        run = second_card(2000, 2)
+        drift = (run[(0, 0, 1)] / run[(27, 0, 1)] - 1) / -27 * 1e6
+        match = (run[(27, 0, 1)] / run[(27, 0, 0)] - 1) * 100
+        self.assertAlmostEqual(self.figures["drift_s2_0c_ppm_per_c"], drift, delta=3)
+        self.assertAlmostEqual(self.figures["match_s2_pct"], match, delta=0.02)
 
 
 if __name__ == "__main__":
