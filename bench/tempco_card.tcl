@@ -13,7 +13,13 @@ foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_PRO
 set vdd $env(SIGNOFF_VDD)
 set temps {0 27 50}
 set sheets {1 1700 2 2000 3 2300}
-if {$env(SIGNOFF_PROCESS) eq "tt"} {
+if {$argv ni {{} every}} {
+    puts stderr "tempco_card: unknown argument '$argv'"
+    exit 1
+}
+
+# every setting's drift at tt, or at every corner when asked (the full grid)
+if {$env(SIGNOFF_PROCESS) eq "tt" || [lindex $argv 0] eq "every"} {
     set drifted {1 2 3}
 } else {
     set drifted {2}
