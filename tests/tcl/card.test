@@ -150,6 +150,40 @@ test card-probe-3 {the emulated change from 27 C to 0 C at 2000 Ohm/sq against t
         [format %.2f [expr {([hand_ohms 2000 0] / [hand_ohms 2000 27] - 1) * 100}]]
 } -result {6.85 6.85}
 
+# the bench refuses what it cannot run
+
+proc bench {arguments settings} {
+    global root env
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env $settings
+    try {
+        set status [catch {exec tclsh [file join $root bench tempco_card.tcl] {*}$arguments 2>@1} output]
+    } finally {
+        foreach name [array names env SIGNOFF_*] {
+            unset env($name)
+        }
+        array set env $saved
+    }
+    return [list $status [lindex [split [string trim $output] \n] 0]]
+}
+
+test card-bench-1 {a missing setting fails} -body {
+    bench {} {SIGNOFF_NETLIST x SIGNOFF_HEADER x SIGNOFF_DIR x SIGNOFF_VDD 1.2}
+} -result {1 {tempco_card: SIGNOFF_PROCESS is not set}}
+
+test card-bench-2 {an unknown argument fails} -body {
+    bench evry {SIGNOFF_NETLIST x SIGNOFF_HEADER x SIGNOFF_DIR x SIGNOFF_VDD 1.2 SIGNOFF_PROCESS tt}
+} -result {1 {tempco_card: unknown argument 'evry'}}
+
+test card-bench-3 {a missing netlist fails} -body {
+    set folder [scratch]
+    lindex [bench {} [list SIGNOFF_NETLIST [file join $folder none.spice] SIGNOFF_HEADER x \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_PROCESS tt]] 0
+} -result 1
+
 foreach folder [glob -nocomplain -directory [temporaryDirectory] card_*] {
     file delete -force $folder
 }
