@@ -144,9 +144,24 @@ foreach name {res_unit res_dummy} {
 # the diffusion ends 0.77 um below the top edge whatever the width
 proc strap_fet {name kind width length half height dummy} {
     begin $name
-    device $kind [list w $width l $length nf 1]
     set pfet [string match pfet* $kind]
-    set top [expr {round($width * 100) - ($pfet ? 36 : 31)}]
+
+    # the kit's generator rounds each half of the width to the 5 nm grid, so a width
+    # of an odd number of steps is drawn one step narrower and then grown at the bottom
+    set steps [expr {round($width * 200)}]
+    set odd [expr {$steps % 2}]
+    set drawn [expr {($steps - $odd) / 200.0}]
+    device $kind [list w $drawn l $length nf 1]
+    set top [expr {round($drawn * 100) - ($pfet ? 36 : 31)}]
+    if {$odd} {
+        set gate [dict get {nfet_01v8_lvt nmoslvt pfet_01v8_lvt pmoslvt} $kind]
+        set edge [expr {$top - 2 * round($drawn * 100)}]
+        set channel [expr {round($length * 100)}]
+        rect [expr {$pfet ? "pdiff" : "ndiff"}] [expr {-$channel - 58}] [expr {$edge - 1}] \
+            [expr {$channel + 58}] $edge
+        rect $gate -$channel [expr {$edge - 1}] $channel $edge
+        rect poly -$channel [expr {$edge - 27}] $channel [expr {$edge - 26}]
+    }
     set pad_low [expr {$top + ($pfet ? 41 : 32)}]
     set pad_high [expr {$pad_low + 46}]
     set shift [expr {$top + 154}]
@@ -184,28 +199,30 @@ proc strap_fet {name kind width length half height dummy} {
 }
 
 # nfet rows 5.6 um high
-strap_fet ptat_nfet nfet_01v8_lvt 2 2 300 5.6 0
-strap_fet ptat_dummy nfet_01v8_lvt 2 2 300 5.6 1
+strap_fet ptat_nfet nfet_01v8_lvt 0.5 4 500 5.6 0
+strap_fet ptat_dummy nfet_01v8_lvt 0.5 4 500 5.6 1
+strap_fet sense_nfet nfet_01v8_lvt 2 4 500 5.6 0
+strap_fet gate_nfet nfet_01v8_lvt 0.42 4 500 5.6 0
 strap_fet startup_nfet nfet_01v8_lvt 1 1 200 5.6 0
 strap_fet inverter_nfet nfet_01v8_lvt 1 0.35 240 5.6 0
 strap_fet setting_nfet nfet_01v8_lvt 2 0.35 240 5.6 0
 strap_fet tap_switch nfet_01v8_lvt 4 0.35 240 5.6 0
 strap_fet follower_native nfet_03v3_nvt 4 0.6 300 5.6 0
 
-# bias sink row 9.6 um high, for 8 um fingers
-strap_fet sink_cascode nfet_01v8_lvt 8 1 200 9.6 0
-strap_fet sink_lower nfet_01v8_lvt 8 4 500 9.6 0
-strap_fet sink_dummy nfet_01v8_lvt 8 4 500 9.6 1
+# bias sink row 17.6 um high, for 16 um cascode fingers
+strap_fet sink_cascode nfet_01v8_lvt 16 1 200 17.6 0
+strap_fet sink_lower nfet_01v8_lvt 8 4 500 17.6 0
+strap_fet sink_dummy nfet_01v8_lvt 8 4 500 17.6 1
 
 # pfet rows 6.8 um high
 strap_fet ptat_pfet pfet_01v8_lvt 2 4 500 6.8 0
 strap_fet ptat_pfet_dummy pfet_01v8_lvt 2 4 500 6.8 1
-strap_fet share_pfet_1 pfet_01v8_lvt 4.2 4 500 6.8 0
-strap_fet share_pfet_2 pfet_01v8_lvt 4.7 4 500 6.8 0
-strap_fet share_pfet_3 pfet_01v8_lvt 5.3 4 500 6.8 0
+strap_fet share_pfet_base pfet_01v8_lvt 5.87 4 500 6.8 0
+strap_fet share_pfet_bit0 pfet_01v8_lvt 0.47 4 500 6.8 0
+strap_fet share_pfet_bit1 pfet_01v8_lvt 1.035 4 500 6.8 0
+strap_fet gate_pfet pfet_01v8_lvt 0.42 4 500 6.8 0
 strap_fet startup_cap pfet_01v8_lvt 4 4 500 6.8 0
 strap_fet filter_cap pfet_01v8_lvt 5 10 1100 6.8 0
-strap_fet select_pfet pfet_01v8_lvt 1 1 200 6.8 0
 strap_fet inverter_pfet pfet_01v8_lvt 1 0.35 240 6.8 0
 
 quit -noprompt

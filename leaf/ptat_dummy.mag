@@ -1,58 +1,60 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797993676
+timestamp 1797997694
 << checkpaint >>
 rect -1460 1517 1460 1548
-rect -1518 -1971 1518 1517
+rect -1518 1398 1518 1517
+rect -1660 1367 1660 1398
+rect -1718 -2121 1718 1367
 << nmoslvt >>
-rect -200 -231 200 169
+rect -400 -81 400 19
 << ndiff >>
-rect -258 157 -200 169
-rect -258 -219 -246 157
-rect -212 -219 -200 157
-rect -258 -231 -200 -219
-rect 200 157 258 169
-rect 200 -219 212 157
-rect 246 -219 258 157
-rect 200 -231 258 -219
+rect -458 7 -400 19
+rect -458 -69 -446 7
+rect -412 -69 -400 7
+rect -458 -81 -400 -69
+rect 400 7 458 19
+rect 400 -69 412 7
+rect 446 -69 458 7
+rect 400 -81 458 -69
 << ndiffc >>
-rect -246 -219 -212 157
-rect 212 -219 246 157
+rect -446 -69 -412 7
+rect 412 -69 446 7
 << poly >>
-rect -200 241 200 257
-rect -200 207 -184 241
-rect 184 207 200 241
-rect -200 169 200 207
-rect -200 -257 200 -231
+rect -400 91 400 107
+rect -400 57 -384 91
+rect 384 57 400 91
+rect -400 19 400 57
+rect -400 -107 400 -81
 << polycont >>
-rect -184 207 184 241
+rect -384 57 384 91
 << locali >>
-rect -200 207 -184 241
-rect 184 207 200 241
-rect -246 157 -212 173
-rect -246 -235 -212 -219
-rect 212 157 246 173
-rect 212 -235 246 -219
+rect -400 57 -384 91
+rect 384 57 400 91
+rect -446 7 -412 23
+rect -446 -85 -412 -69
+rect 412 7 446 23
+rect 412 -85 446 -69
 << viali >>
-rect -184 207 184 241
-rect -246 -219 -212 157
-rect 212 -219 246 157
+rect -384 57 384 91
+rect -446 -69 -412 7
+rect 412 -69 446 7
 << metal1 >>
-rect -252 241 252 247
-rect -252 207 -184 241
-rect 184 207 252 241
-rect -252 157 252 207
-rect -252 -219 -246 157
-rect -212 105 212 157
-rect -212 -219 -206 105
-rect -252 -711 -206 -219
-rect -30 -711 30 105
-rect 206 -219 212 105
-rect 246 -219 252 157
-rect 206 -711 252 -219
+rect -452 91 452 97
+rect -452 57 -384 91
+rect 384 57 452 91
+rect -452 7 452 57
+rect -452 -69 -446 7
+rect -412 -45 412 7
+rect -412 -69 -406 -45
+rect -452 -861 -406 -69
+rect -30 -861 30 -45
+rect 406 -69 412 -45
+rect 446 -69 452 7
+rect 406 -861 452 -69
 << labels >>
-rlabel metal1 -252 -711 -206 169 0 TIE
+rlabel metal1 -452 -861 -406 19 0 TIE
 << properties >>
-string FIXED_BBOX -300 -797 300 323
+string FIXED_BBOX -500 -947 500 173
 << end >>

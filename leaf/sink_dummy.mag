@@ -1,12 +1,10 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797994098
+timestamp 1797997694
 << checkpaint >>
-rect -1660 2107 1660 2148
-rect -1712 2060 1712 2107
-rect -1718 -2091 1718 2060
-rect -1712 -2171 1712 -2091
+rect -1660 2117 1660 2148
+rect -1718 -3771 1718 2117
 << nmoslvt >>
 rect -400 -831 400 769
 << ndiff >>
@@ -48,13 +46,13 @@ rect -452 757 452 807
 rect -452 -819 -446 757
 rect -412 705 412 757
 rect -412 -819 -406 705
-rect -452 -911 -406 -819
-rect -30 -911 30 705
+rect -452 -2511 -406 -819
+rect -30 -2511 30 705
 rect 406 -819 412 705
 rect 446 -819 452 757
-rect 406 -911 452 -819
+rect 406 -2511 452 -819
 << labels >>
-rlabel metal1 -452 -911 -406 769 0 TIE
+rlabel metal1 -452 -2511 -406 769 0 TIE
 << properties >>
-string FIXED_BBOX -500 -997 500 923
+string FIXED_BBOX -500 -2597 500 923
 << end >>

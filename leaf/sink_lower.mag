@@ -1,12 +1,10 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797994098
+timestamp 1797997694
 << checkpaint >>
-rect -1660 2064 1660 2148
-rect -1706 2060 1706 2064
-rect -1718 -2091 1718 2060
-rect -1712 -2171 1712 -2091
+rect -1660 2117 1660 2148
+rect -1718 -3771 1718 2117
 << nmoslvt >>
 rect -400 -831 400 769
 << ndiff >>
@@ -48,16 +46,16 @@ rect -396 801 396 807
 rect -452 757 -406 769
 rect -452 -819 -446 757
 rect -412 -819 -406 757
-rect -452 -911 -406 -819
-rect -30 -911 30 801
+rect -452 -2511 -406 -819
+rect -30 -2511 30 801
 rect 406 757 452 769
 rect 406 -819 412 757
 rect 446 -819 452 757
-rect 406 -911 452 -819
+rect 406 -2511 452 -819
 << labels >>
-rlabel metal1 -452 -911 -406 769 0 S
-rlabel metal1 406 -911 452 769 0 D
-rlabel metal1 -30 -911 30 847 0 G
+rlabel metal1 -452 -2511 -406 769 0 S
+rlabel metal1 406 -2511 452 769 0 D
+rlabel metal1 -30 -2511 30 847 0 G
 << properties >>
-string FIXED_BBOX -500 -997 500 923
+string FIXED_BBOX -500 -2597 500 923
 << end >>
