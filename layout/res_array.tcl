@@ -5,12 +5,11 @@ set map {U res_unit D res_dummy}
 set units [expr {$rows * $columns - 2}]
 
 # junctions brought out, counted in units from P
-set taps {P 0 MID 41 T29 80 T28 81 T27 82 T26 83 F 109}
+set taps {P 0 MID 61 TP 83 F 109}
 
 # m2 tracks above the centre of their row
 set tracks {
-    P {0 -2.0} MID {1 -2.0} AVSS {0 2.0}
-    T29 {2 -1.6} T27 {2 -2.4} T28 {2 1.3} T26 {2 2.0} F {2 2.7}
+    P {0 -2.0} MID {1 -2.0} AVSS {0 2.0} TP {2 2.0} F {2 2.7}
 }
 set track_width 0.4
 set ring_space 0.5
@@ -103,7 +102,7 @@ foreach net [dict keys $tracks] {
 }
 
 set index 0
-foreach net {P MID T26 T27 T28 T29 F AVSS} {
+foreach net {P MID TP F AVSS} {
     set use [expr {$net eq "AVSS" ? "ground" : "signal"}]
     anotile::port $net m2 [expr {$ring_right - 1.0}] [expr {$y($net) - $track_width / 2}] \
         $ring_right [expr {$y($net) + $track_width / 2}] [incr index] $use
