@@ -5,11 +5,11 @@ set map {U res_unit D res_dummy}
 set units [expr {$rows * $columns - 2}]
 
 # junctions brought out, counted in units from P
-set taps {P 0 MID 61 TP 83 F 109}
+set taps {P 0 MID 64 TP 84 F 109}
 
 # m2 tracks above the centre of their row
 set tracks {
-    P {0 -2.0} MID {1 -2.0} AVSS {0 2.0} TP {2 2.0} F {2 2.7}
+    P {0 -2.0} MID {1 2.0} AVSS {0 2.0} TP {2 -2.0} F {2 2.7}
 }
 set track_width 0.4
 set ring_space 0.5

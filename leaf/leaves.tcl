@@ -199,8 +199,8 @@ proc strap_fet {name kind width length half height dummy} {
 }
 
 # nfet rows 5.6 um high
-strap_fet ptat_nfet nfet_01v8_lvt 0.5 4 500 5.6 0
-strap_fet ptat_dummy nfet_01v8_lvt 0.5 4 500 5.6 1
+strap_fet ptat_nfet nfet_01v8_lvt 0.42 4 500 5.6 0
+strap_fet ptat_dummy nfet_01v8_lvt 0.42 4 500 5.6 1
 strap_fet sense_nfet nfet_01v8_lvt 2 4 500 5.6 0
 strap_fet gate_nfet nfet_01v8_lvt 0.42 4 500 5.6 0
 strap_fet startup_nfet nfet_01v8_lvt 1 1 200 5.6 0
@@ -217,9 +217,9 @@ strap_fet sink_dummy nfet_01v8_lvt 8 4 500 17.6 1
 # pfet rows 6.8 um high
 strap_fet ptat_pfet pfet_01v8_lvt 2 4 500 6.8 0
 strap_fet ptat_pfet_dummy pfet_01v8_lvt 2 4 500 6.8 1
-strap_fet share_pfet_base pfet_01v8_lvt 5.87 4 500 6.8 0
-strap_fet share_pfet_bit0 pfet_01v8_lvt 0.47 4 500 6.8 0
-strap_fet share_pfet_bit1 pfet_01v8_lvt 1.035 4 500 6.8 0
+strap_fet share_pfet_base pfet_01v8_lvt 5.85 4 500 6.8 0
+strap_fet share_pfet_bit0 pfet_01v8_lvt 0.51 4 500 6.8 0
+strap_fet share_pfet_bit1 pfet_01v8_lvt 1.14 4 500 6.8 0
 strap_fet gate_pfet pfet_01v8_lvt 0.42 4 500 6.8 0
 strap_fet startup_cap pfet_01v8_lvt 4 4 500 6.8 0
 strap_fet filter_cap pfet_01v8_lvt 5 10 1100 6.8 0

@@ -1,60 +1,61 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797997694
+timestamp 1797998748
 << checkpaint >>
 rect -1460 1517 1460 1548
 rect -1518 1398 1518 1517
 rect -1660 1367 1660 1398
 rect -1718 -2121 1718 1367
+rect -1712 -2129 1712 -2121
 << nmoslvt >>
-rect -400 -81 400 19
+rect -400 -73 400 11
 << ndiff >>
-rect -458 7 -400 19
-rect -458 -69 -446 7
-rect -412 -69 -400 7
-rect -458 -81 -400 -69
-rect 400 7 458 19
-rect 400 -69 412 7
-rect 446 -69 458 7
-rect 400 -81 458 -69
+rect -458 -1 -400 11
+rect -458 -61 -446 -1
+rect -412 -61 -400 -1
+rect -458 -73 -400 -61
+rect 400 -1 458 11
+rect 400 -61 412 -1
+rect 446 -61 458 -1
+rect 400 -73 458 -61
 << ndiffc >>
-rect -446 -69 -412 7
-rect 412 -69 446 7
+rect -446 -61 -412 -1
+rect 412 -61 446 -1
 << poly >>
-rect -400 91 400 107
-rect -400 57 -384 91
-rect 384 57 400 91
-rect -400 19 400 57
-rect -400 -107 400 -81
+rect -400 83 400 99
+rect -400 49 -384 83
+rect 384 49 400 83
+rect -400 11 400 49
+rect -400 -99 400 -73
 << polycont >>
-rect -384 57 384 91
+rect -384 49 384 83
 << locali >>
-rect -400 57 -384 91
-rect 384 57 400 91
-rect -446 7 -412 23
-rect -446 -85 -412 -69
-rect 412 7 446 23
-rect 412 -85 446 -69
+rect -400 49 -384 83
+rect 384 49 400 83
+rect -446 -1 -412 15
+rect -446 -77 -412 -61
+rect 412 -1 446 15
+rect 412 -77 446 -61
 << viali >>
-rect -384 57 384 91
-rect -446 -69 -412 7
-rect 412 -69 446 7
+rect -384 49 384 83
+rect -446 -61 -412 -1
+rect 412 -61 446 -1
 << metal1 >>
-rect -452 91 452 97
-rect -452 57 -384 91
-rect 384 57 452 91
-rect -452 7 452 57
-rect -452 -69 -446 7
-rect -412 -45 412 7
-rect -412 -69 -406 -45
-rect -452 -861 -406 -69
-rect -30 -861 30 -45
-rect 406 -69 412 -45
-rect 446 -69 452 7
-rect 406 -861 452 -69
+rect -452 83 452 89
+rect -452 49 -384 83
+rect 384 49 452 83
+rect -452 -1 452 49
+rect -452 -61 -446 -1
+rect -412 -53 412 -1
+rect -412 -61 -406 -53
+rect -452 -869 -406 -61
+rect -30 -869 30 -53
+rect 406 -61 412 -53
+rect 446 -61 452 -1
+rect 406 -869 452 -61
 << labels >>
-rlabel metal1 -452 -861 -406 19 0 TIE
+rlabel metal1 -452 -869 -406 11 0 TIE
 << properties >>
-string FIXED_BBOX -500 -947 500 173
+string FIXED_BBOX -500 -955 500 165
 << end >>

@@ -1,63 +1,64 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797997694
+timestamp 1797998748
 << checkpaint >>
 rect -1460 1517 1460 1548
 rect -1518 1398 1518 1517
 rect -1660 1367 1660 1398
 rect -1718 -2121 1718 1367
+rect -1712 -2129 1712 -2121
 << nmoslvt >>
-rect -400 -81 400 19
+rect -400 -73 400 11
 << ndiff >>
-rect -458 7 -400 19
-rect -458 -69 -446 7
-rect -412 -69 -400 7
-rect -458 -81 -400 -69
-rect 400 7 458 19
-rect 400 -69 412 7
-rect 446 -69 458 7
-rect 400 -81 458 -69
+rect -458 -1 -400 11
+rect -458 -61 -446 -1
+rect -412 -61 -400 -1
+rect -458 -73 -400 -61
+rect 400 -1 458 11
+rect 400 -61 412 -1
+rect 446 -61 458 -1
+rect 400 -73 458 -61
 << ndiffc >>
-rect -446 -69 -412 7
-rect 412 -69 446 7
+rect -446 -61 -412 -1
+rect 412 -61 446 -1
 << poly >>
-rect -400 91 400 107
-rect -400 57 -384 91
-rect 384 57 400 91
-rect -400 19 400 57
-rect -400 -107 400 -81
+rect -400 83 400 99
+rect -400 49 -384 83
+rect 384 49 400 83
+rect -400 11 400 49
+rect -400 -99 400 -73
 << polycont >>
-rect -384 57 384 91
+rect -384 49 384 83
 << locali >>
-rect -400 57 -384 91
-rect 384 57 400 91
-rect -446 7 -412 23
-rect -446 -85 -412 -69
-rect 412 7 446 23
-rect 412 -85 446 -69
+rect -400 49 -384 83
+rect 384 49 400 83
+rect -446 -1 -412 15
+rect -446 -77 -412 -61
+rect 412 -1 446 15
+rect 412 -77 446 -61
 << viali >>
-rect -384 57 384 91
-rect -446 -69 -412 7
-rect 412 -69 446 7
+rect -384 49 384 83
+rect -446 -61 -412 -1
+rect 412 -61 446 -1
 << metal1 >>
-rect -396 91 396 97
-rect -396 57 -384 91
-rect 384 57 396 91
-rect -396 51 396 57
-rect -452 7 -406 19
-rect -452 -69 -446 7
-rect -412 -69 -406 7
-rect -452 -861 -406 -69
-rect -30 -861 30 51
-rect 406 7 452 19
-rect 406 -69 412 7
-rect 446 -69 452 7
-rect 406 -861 452 -69
+rect -396 83 396 89
+rect -396 49 -384 83
+rect 384 49 396 83
+rect -396 43 396 49
+rect -452 -1 -406 11
+rect -452 -61 -446 -1
+rect -412 -61 -406 -1
+rect -452 -869 -406 -61
+rect -30 -869 30 43
+rect 406 -1 452 11
+rect 406 -61 412 -1
+rect 446 -61 452 -1
+rect 406 -869 452 -61
 << labels >>
-rlabel metal1 -452 -861 -406 19 0 S
-rlabel metal1 406 -861 452 19 0 D
-rlabel metal1 -30 -861 30 97 0 G
+rlabel metal1 -452 -869 -406 11 0 S
+rlabel metal1 406 -869 452 11 0 D
+rlabel metal1 -30 -869 30 89 0 G
 << properties >>
-string FIXED_BBOX -500 -947 500 173
+string FIXED_BBOX -500 -955 500 165
 << end >>

@@ -1,62 +1,62 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797997695
+timestamp 1797998748
 << checkpaint >>
-rect -1760 -2399 1760 1481
+rect -1760 -2399 1760 1492
 << nwell >>
-rect -500 -1139 500 221
+rect -500 -1128 500 232
 << pmoslvt >>
-rect -400 -140 400 67
+rect -400 -150 400 78
 << pdiff >>
-rect -458 55 -400 67
-rect -458 -127 -446 55
-rect -412 -127 -400 55
-rect -458 -140 -400 -127
-rect 400 55 458 67
-rect 400 -127 412 55
-rect 446 -127 458 55
-rect 400 -140 458 -127
+rect -458 66 -400 78
+rect -458 -138 -446 66
+rect -412 -138 -400 66
+rect -458 -150 -400 -138
+rect 400 66 458 78
+rect 400 -138 412 66
+rect 446 -138 458 66
+rect 400 -150 458 -138
 << pdiffc >>
-rect -446 -127 -412 55
-rect 412 -127 446 55
+rect -446 -138 -412 66
+rect 412 -138 446 66
 << poly >>
-rect -400 148 400 164
-rect -400 114 -384 148
-rect 384 114 400 148
-rect -400 67 400 114
-rect -400 -166 400 -140
+rect -400 159 400 175
+rect -400 125 -384 159
+rect 384 125 400 159
+rect -400 78 400 125
+rect -400 -176 400 -150
 << polycont >>
-rect -384 114 384 148
+rect -384 125 384 159
 << locali >>
-rect -400 114 -384 148
-rect 384 114 400 148
-rect -446 55 -412 71
-rect -446 -143 -412 -127
-rect 412 55 446 71
-rect 412 -143 446 -127
+rect -400 125 -384 159
+rect 384 125 400 159
+rect -446 66 -412 82
+rect -446 -154 -412 -138
+rect 412 66 446 82
+rect 412 -154 446 -138
 << viali >>
-rect -384 114 384 148
-rect -446 -127 -412 55
-rect 412 -127 446 55
+rect -384 125 384 159
+rect -446 -138 -412 66
+rect 412 -138 446 66
 << metal1 >>
-rect -396 148 396 154
-rect -396 114 -384 148
-rect 384 114 396 148
-rect -396 108 396 114
-rect -452 55 -406 67
-rect -452 -127 -446 55
-rect -412 -127 -406 55
-rect -452 -1053 -406 -127
-rect -30 -1053 30 108
-rect 406 55 452 67
-rect 406 -127 412 55
-rect 446 -127 452 55
-rect 406 -1053 452 -127
+rect -396 159 396 165
+rect -396 125 -384 159
+rect 384 125 396 159
+rect -396 119 396 125
+rect -452 66 -406 78
+rect -452 -138 -446 66
+rect -412 -138 -406 66
+rect -452 -1042 -406 -138
+rect -30 -1042 30 119
+rect 406 66 452 78
+rect 406 -138 412 66
+rect 446 -138 452 66
+rect 406 -1042 452 -138
 << labels >>
-rlabel metal1 -452 -1053 -406 67 0 S
-rlabel metal1 406 -1053 452 67 0 D
-rlabel metal1 -30 -1053 30 154 0 G
+rlabel metal1 -452 -1042 -406 78 0 S
+rlabel metal1 406 -1042 452 78 0 D
+rlabel metal1 -30 -1042 30 165 0 G
 << properties >>
-string FIXED_BBOX -500 -1139 500 221
+string FIXED_BBOX -500 -1128 500 232
 << end >>

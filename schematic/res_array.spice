@@ -1,4 +1,4 @@
-* res_array: one string of 109 res_xhigh_po units, R2 (61) then R1 (48), a shorted dummy at each end; TP is 26 units from F
+* res_array: one string of 109 res_xhigh_po units, R2 (64) then R1 (45), a shorted dummy at each end; TP is 25 units from F
 .subckt res_array P MID TP F AVSS
 xd1 AVSS AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr1 P a1 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
@@ -61,54 +61,54 @@ xr57 a56 a57 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr58 a57 a58 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr59 a58 a59 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xr60 a59 a60 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr61 a60 MID AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr62 MID b1 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr63 b1 b2 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr64 b2 b3 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr65 b3 b4 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr66 b4 b5 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr67 b5 b6 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr68 b6 b7 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr69 b7 b8 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr70 b8 b9 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr71 b9 b10 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr72 b10 b11 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr73 b11 b12 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr74 b12 b13 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr75 b13 b14 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr76 b14 b15 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr77 b15 b16 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr78 b16 b17 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr79 b17 b18 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr80 b18 b19 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr81 b19 b20 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr82 b20 b21 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr83 b21 TP AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr84 TP b23 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr85 b23 b24 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr86 b24 b25 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr87 b25 b26 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr88 b26 b27 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr89 b27 b28 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr90 b28 b29 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr91 b29 b30 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr92 b30 b31 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr93 b31 b32 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr94 b32 b33 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr95 b33 b34 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr96 b34 b35 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr97 b35 b36 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr98 b36 b37 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr99 b37 b38 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr100 b38 b39 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr101 b39 b40 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr102 b40 b41 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr103 b41 b42 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr104 b42 b43 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr105 b43 b44 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr106 b44 b45 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr107 b45 b46 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr108 b46 b47 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
-xr109 b47 F AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr61 a60 a61 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr62 a61 a62 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr63 a62 a63 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr64 a63 MID AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr65 MID b1 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr66 b1 b2 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr67 b2 b3 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr68 b3 b4 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr69 b4 b5 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr70 b5 b6 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr71 b6 b7 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr72 b7 b8 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr73 b8 b9 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr74 b9 b10 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr75 b10 b11 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr76 b11 b12 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr77 b12 b13 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr78 b13 b14 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr79 b14 b15 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr80 b15 b16 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr81 b16 b17 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr82 b17 b18 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr83 b18 b19 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr84 b19 TP AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr85 TP b21 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr86 b21 b22 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr87 b22 b23 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr88 b23 b24 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr89 b24 b25 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr90 b25 b26 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr91 b26 b27 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr92 b27 b28 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr93 b28 b29 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr94 b29 b30 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr95 b30 b31 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr96 b31 b32 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr97 b32 b33 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr98 b33 b34 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr99 b34 b35 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr100 b35 b36 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr101 b36 b37 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr102 b37 b38 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr103 b38 b39 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr104 b39 b40 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr105 b40 b41 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr106 b41 b42 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr107 b42 b43 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr108 b43 b44 AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
+xr109 b44 F AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 xd2 AVSS AVSS AVSS sky130_fd_pr__res_xhigh_po w=0.69 l=2
 .ends res_array
