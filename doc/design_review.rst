@@ -78,9 +78,10 @@ Findings of the second plan review
        four coarse settings come with the trim DAC.
    * - T2
      - The card's coefficient depends on the sheet resistance
-     - TCSEL[1:0] and the switches of settings 1 to 3 are in tvc_iref. The card emulation
-       and its resistor probe are in (finding 9). The row iref_tempco_card comes with the
-       card settings.
+     - Settings 1, 2 and 3 null the drift under the card at 1700, 2000 and 2300 Ohm/sq.
+       The tempco_card bench runs setting 2 at every CI corner and settings 1 and 3 at tt
+       (row iref_tempco_card), and every setting at the passive crossings of the full grid
+       (Card settings of TCSEL).
    * - T3
      - The calibration reads leave the buffer's window at the ends of the reach
      - Not built yet (the calibration routine). Calibration cases at 0.6 and 1.61 times the
@@ -90,8 +91,9 @@ Findings of the second plan review
      - Not built yet (the calibration routine and the code sweep). calibration_vs_sweep.
    * - T5
      - A subtracted PTAT share cuts the 27 C current
-     - tvc_iref switches the VGS resistor to AVSS at tap T28 or T27 for settings 1 to 3.
-       The row iref_tcsel_match comes with the card settings.
+     - Settings 1 to 3 tap R1 to AVSS at 25 units from its top. The row iref_tcsel_match
+       compares every setting with setting 0 at every CI corner and is missed at
+       ff_1v3_50c by setting 3 (Card settings of TCSEL).
 
 Changes to the plan
 -------------------
@@ -568,38 +570,43 @@ VSD.
 
 The PTAT share is added or subtracted at the follower's source, where it changes the
 follower's current, instead of at a separate summing node. With TCSEL = 0 two NMOS copies
-of the PTAT loop's diode, each the diode's own 2 um by 2 um, sink current from the
-follower's source. A single 6.3 um by 2 um copy was tried first: its VT differs from the
-2 um diode's by the narrow-width effect, which cut the copy's coefficient from 2450 ppm/C to
-1350 ppm/C and left 139 ppm/C of curvature and 127 ppm/C of drift at ff_1v3_50c. With unit
-copies the R2 and R1 split of the string moved from 43 and 66 units to 42 and 67 on the
-schematic. Extraction moved the drift by about -22 ppm/C at every corner (94, 48 and
-128 ppm/C at tt, ss_1v1_0c and ff_1v3_50c with 42 and 67), so the split was set at 41 and
-68 units, which balances the extracted drift. Settings 1
-to 3 source a PMOS copy of the loop's PMOS diode into it and tap R1 to AVSS at 28 or 27
-units from its top. The PMOS copies are switched in their drains by 1 um by 1 um pfets,
-because 2 um by 0.35 um switches leaked 12.6 nA at tt and 50 C into the follower's source.
+of the PTAT loop's diode, each the diode's own size, sink current from the follower's
+source. A single 6.3 um by 2 um copy of a 2 um by 2 um diode was tried first: its VT
+differed from the diode's by the narrow-width effect, which cut the copy's coefficient from
+2450 ppm/C to 1350 ppm/C and left 139 ppm/C of curvature and 127 ppm/C of drift at
+ff_1v3_50c. Settings 1 to 3 are described in Card settings of TCSEL.
+
+The loop's devices are 0.42 um by 4 um, near strong inversion, and the sensing device is
+2 um by 4 um. Both were chosen for the card settings, whose drift at ss and ff falls when the
+loop's current follows VT. The loop was 2 um by 2 um and the sensing device 4 um by 2 um in
+the first layout. With the new loop the R2 and R1 split is 64 and 45 units, set on the
+schematic for a balanced drift at tt. The sensing device's VGS is 0.513 V at ss_1v1_0c on
+the schematic, 13 mV above the plan's budget of 0.45 V to 0.5 V, and the follower keeps a
+VDS of 0.152 V there after extraction.
 
 The start-up has no static path. A PMOS capacitor from AVDD lifts ST while the supply
 ramps, a switch on ST pulls the PTAT loop's PMOS gate down, and the loop's NMOS gate then
 discharges ST. It starts the loop at every CI corner with ramps of 1 us and 100 us, and
 leaves well under 1 pA in the branch. It does not restart a loop that stops after the
-supply is up; in the schematic the loop also left its zero state with the capacitor
-removed, within 3 us.
+supply is up (V6 below).
 
-The VBC sink is a PTAT current of about 1 uA through low-voltage cascodes whose gates sit on
-VN2, so its lower devices stay near 80 mV. A single nfet_01v8_lvt, 2 um by 2 um or 8 um by
-8 um, changed by 7.9 % or 4.7 % between 0.4 V and 0.12 V; the cascoded sink changes by 1.1 %
-to 1.6 %.
+The VBC sink is a PTAT current of about 1 uA through low-voltage cascodes. The cascodes are
+64 um by 1 um with their gates on VD, the lower devices' own gate, so the lower devices
+(8 um by 4 um) sit near 75 mV. The cascodes sat on VN2 until the loop moved to 0.42 um by
+4 um, which raised VN2 by about 120 mV. A single nfet_01v8_lvt, 2 um by 2 um or 8 um by
+8 um, changed by 7.9 % or 4.7 % between 0.4 V and 0.12 V; the cascoded sink changes by 1.3 %
+to 1.4 %.
 
-The sensing device is 4 um by 2 um. Among 1, 2, 4 and 8 um widths at L = 2 um and 4 um by
-4 um, the 8 um device gave the least spread between ss_1v1_0c and ff_1v3_50c but a VGS of
-0.43 V at ss_1v1_0c, under the plan's budget of 0.45 V to 0.5 V; the 4 um device gives
-0.46 V. The drift is not linear in temperature: the slope from 0 C to 27 C and the slope
-from 27 C to 50 C differ by about 100 ppm/C, the curvature of VGS at a PTAT bias, so a
-share that balances the two ends leaves about 50 ppm/C at each even at tt.
+Among sensing devices of 1, 2, 4 and 8 um at L = 2 um and 4 um by 4 um with the first loop,
+the 8 um device gave the least spread between ss_1v1_0c and ff_1v3_50c under the kit's
+model but a VGS of 0.43 V at ss_1v1_0c. Under the card the width makes little difference
+(Card settings of TCSEL). The drift is not linear in temperature. With the first loop the
+slope from 0 C to 27 C and the slope from 27 C to 50 C differed by 86 ppm/C to 101 ppm/C,
+so a share that balances the two ends leaves about 45 ppm/C to 50 ppm/C at each. At tt most
+of that comes from the VGS branch, and at ff_1v3_50c about two thirds comes from the PTAT
+share (V11 below).
 
-.. list-table:: Extracted tvc_iref (signoff run, benches iref and startup), TCSEL = 0
+.. list-table:: Extracted tvc_iref (signoff sim, benches iref and startup), TCSEL = 0
    :header-rows: 1
 
    * - Corner
@@ -612,33 +619,167 @@ share that balances the two ends leaves about 50 ppm/C at each even at tt.
      - Supply (uA)
      - Start-up (us)
    * - tt
-     - 1.567
-     - 52
-     - 0.36
-     - 0.498
-     - 1.14
-     - 1.36
-     - 2.71
-     - 1
+     - 2.203
+     - 38
+     - 0.24
+     - 0.432
+     - 1.07
+     - 1.29
+     - 3.26
+     - 0
    * - ss_1v1_0c
-     - 1.590
-     - 82
-     - 0.34
-     - 0.215
-     - 1.02
-     - 1.17
-     - 2.61
-     - 1
-   * - ff_1v3_50c
-     - 1.540
-     - 87
-     - 0.38
-     - 0.763
+     - 2.285
+     - 123
+     - 0.23
+     - 0.152
+     - 1.00
      - 1.25
-     - 1.59
-     - 2.79
-     - 1
+     - 3.28
+     - 0
+   * - ff_1v3_50c
+     - 2.119
+     - 115
+     - 0.24
+     - 0.696
+     - 1.12
+     - 1.40
+     - 3.23
+     - 0
 
-The start-up time is the resolution of the bench's 1 us sampling after the faster ramp; after
-the 100 us ramp IU is already settled when the ramp ends. The start-up branch carries
-0.0001 nA to 0.005 nA afterwards.
+A start-up time of 0 means IU was within 1 % of its operating point when each ramp ended,
+read at the bench's 1 us sampling. The start-up branch carries 0.0001 nA to 0.006 nA
+afterwards. In the first layout (2/2 loop, split 41 and 68) the drift was 52, 82 and
+87 ppm/C and IU 1.567 uA to 1.590 uA.
+
+Review of the reference core by a reader who had no part in it
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The reviewer read the core as first laid out (2/2 loop, 4/2 sensing device, provisional card
+settings), built its extracted netlist, reran the iref and startup benches at the three CI
+corners with the figures above, and ran probes of their own on the schematic and the
+extracted netlist. The reviewer did not run the card settings on the extracted netlist or
+at the full grid, mismatch on the extracted netlist, the PTAT loop's own stability, noise,
+temperatures outside 0 C to 50 C, or any DRC, LVS or full sign-off run. V9 and V10 are a
+recombination of simulated branch currents, not a simulated redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 45 15 20
+
+   * - No.
+     - Point
+     - Evidence
+     - Verdict
+     - Action
+   * - V1
+     - Copy error of a mirror at L = 0.35 um
+     - A 15/0.35 pfet copy at 1.57 uA changed by 2.1 % for 10 mV of VSD at tt, 1.6 % at
+       ss_1v1_0c and 2.7 % to 3.7 % at ff_1v3_50c (15/1: 0.3 %, 15/2: 0.11 %). The bench
+       diode's VSG falls by 91 mV from 0 C to 50 C at tt.
+     - holds
+     - none
+   * - V2
+     - IU against the voltage of its pin
+     - 10 to 23 ppm for 10 mV at the operating point on the schematic; 0.09 % to 0.14 % from
+       0.5 V to 0.9 V extracted; within 0.2 % down to 20 mV to 40 mV above FS. The pin moves
+       by about 90 mV from 0 C to 50 C, worth 4 ppm/C or less.
+     - holds
+     - none
+   * - V3
+     - The L = 0.35 um mirror moved to the coarse mirror
+     - A mirror cascoded on both sides at 15/0.35 gave ratios of 1.05 to 1.23 and rose by
+       3.0 % to 10.5 % from 0 C to 50 C. At 60/2 the error was 0.85 % or less and the rise
+       0.15 % to 0.29 %, but the input's VSG of 0.59 V at ss_1v1_0c leaves the follower about
+       0.05 V, under iref_headroom as written.
+     - holds with a condition
+     - The coarse mirror (issue 11) needs L near 2 um with cascodes on both sides; its
+       headroom is judged there.
+   * - V4
+     - Stability of the F and FS loop
+     - Loop gain by voltage and current injection at the sensing device's gate, extracted:
+       phase margin 88.8, 86.1 and 89.0 degrees and gain margin 40.1, 31.9 and 41.2 dB at
+       tt, ss_1v1_0c and ff_1v3_50c. Without xcf the margin is -16 to -20 degrees near
+       145 MHz.
+     - holds
+     - none
+   * - V5
+     - Start-up from slow ramps and dips
+     - Ramps of 1 ms and 10 ms and dips to 0 V, 0.3 V and 0.5 V for 20 us all end with IU
+       within 1 %.
+     - holds
+     - none
+   * - V6
+     - The zero-current state at full supply
+     - With VN2 and ST held at AVSS for 10 us and released, IU sat at about 20 % of its value
+       until leakage restarted the loop after 0.28 ms (ff), 1.7 ms (tt) and 4.8 ms (ss).
+     - holds with a condition
+     - Open. No DC restart is drawn; the restart time is stated in the datasheet when it is
+       written.
+   * - V7
+     - The start-up branch's current
+     - 5.0 pA at ff_1v3_50c, 0.47 pA at tt and 0.02 pA at ss_1v1_0c in the operating point.
+     - holds
+     - none
+   * - V8
+     - The provisional card settings
+     - At tt, setting 2 drifted -118 and -145 ppm/C with IU 17 % above setting 0; settings 1
+       and 3 drifted up to -74 and -209 ppm/C.
+     - holds with a condition
+     - Replaced (Card settings of TCSEL).
+   * - V9
+     - Can the settings null and match at tt?
+     - Recombined branch currents null every setting to 11 ppm/C or less at a matched
+       current with taps near 33 to 34 units; one unit of tap moves the VGS branch by 3 %.
+     - holds with a condition
+     - The settings were redesigned with one tap and copies nulled at tt.
+   * - V10
+     - Card settings at ss_1v1_0c and ff_1v3_50c
+     - With the tt sizes, +133 ppm/C at ss and -185 ppm/C at ff for setting 2, and IU at
+       27 C +4.4 % to +4.7 % at ss and -4.2 % to -4.7 % at ff against setting 0.
+     - does not hold
+     - The loop was moved towards strong inversion (0.42/4), which brought setting 2 to
+       63 ppm/C or less on the schematic. The match of setting 3 remains open.
+   * - V11
+     - Curvature
+     - The two segments of setting 0 differ by +86 to +99 ppm/C on the schematic and +90 to
+       +101 ppm/C extracted. The VGS branch gives +152, +87 and +52 and the share -30, +107
+       and +176 (tt, ss, ff), so the curvature is the VGS branch's only at tt. Under the card
+       the resistor's tc2 cancels most of it.
+     - holds, wording to be corrected
+     - Corrected in this section.
+   * - V12
+     - Mismatch
+     - 40 samples on the schematic, setting 0: IU sigma 5.0 % to 5.3 %, share current 13.4 %,
+       drift sigma 22 to 28 ppm/C; worst of 40 is 152 ppm/C at ss_1v1_0c.
+     - does not hold against the plan's mismatch budget
+     - Open. CI runs no mismatch on the reference's rows, and the loop and copies are now
+       smaller (0.42/4), not larger.
+   * - V13
+     - Headroom at ss_1v1_0c
+     - xm4 VDS 0.327 V, follower 0.215 V extracted, bench diode VSG 0.416 V.
+     - holds
+     - none
+   * - V14
+     - The VBC sink at 0.12 V
+     - -1.2 % to -1.6 % at 0.12 V, -2.0 % to -3.0 % at 0.10 V.
+     - holds with a condition
+     - VBC must stay at 0.12 V or above in tvc_ramp. The cascodes now sit on VD.
+   * - V15
+     - Supply sensitivity
+     - IU rises 1.74 %, 1.93 % and 1.60 % from 1.1 V to 1.3 V extracted. The PTAT loop is not
+       cascoded.
+     - does not hold against the plan's spread line (no sign-off row)
+     - Open.
+   * - V16
+     - Leakage of the off switches into FS
+     - 1.96 nA at ff_1v3_50c and 50 C, about -40 ppm/C in the 50 C segment, inside the
+       measured figures.
+     - holds with a condition
+     - The card copies are now switched at their gates.
+   * - V17
+     - Layout
+     - The matched NMOS row is centred on xm3. The share copies sit in another row and ring,
+       the PMOS row is not common-centroid, the card copies are wider than the diode they
+       copy, and R2 and R1 lie along one string.
+     - holds with a condition
+     - Open for the layout of issue 11.

@@ -89,26 +89,32 @@ A beta-multiplier loop (a unit nfet_01v8_lvt against eight, with R2 in the sourc
 eight) sets a PTAT current. A copy of it biases the sensing device, an nfet_01v8_lvt in weak
 inversion, whose drain drives the gate of a native nfet_03v3_nvt follower. The follower's
 source is the top of R1, and the pair holds it at the sensing device's VGS, so the follower
-carries VGS / R1. With TCSEL = 0 an NMOS copy of the PTAT current is added at the follower's
-source, and the sum, which nulls the drift under the kit's resistor model, leaves through
-the follower's drain at IU. Settings 1 to 3 subtract a PMOS copy instead and tap R1 to
-AVSS; they are sized roughly and are designed with the card's coefficient next. The
-sensing device's current does not depend on TCSEL. A capacitor from AVDD lifts the start-up
+carries VGS / R1. With TCSEL = 0 two NMOS copies of the PTAT current are added at the
+follower's source, and the sum, which nulls the drift under the kit's resistor model, leaves
+through the follower's drain at IU. Settings 1 to 3 null the drift under the model card's
+coefficient at 1700, 2000 and 2300 Ohm/sq: they subtract PMOS copies instead, switched at
+their gates, and tap R1 to AVSS at 25 of its 45 units so that IU at 27 C stays near
+setting 0's. The sensing device's current does not depend on TCSEL. A capacitor from AVDD lifts the start-up
 node while the supply ramps, and no current flows in the start-up branch once the loop
-runs. The design review, in Current reference core, gives the reasons.
+runs. The design review, in Current reference core, and Card settings of TCSEL give the
+reasons.
 
 | Port | Direction | Function |
 |---|---|---|
 | AVDD | supply | 1.1 V to 1.3 V |
 | AVSS | ground | substrate |
 | TCSEL0, TCSEL1 | input | temperature compensation: 0 for the kit's resistor model, 1 to 3 for the model card at 1700, 2000 and 2300 Ohm/sq |
-| IU | output | the reference current, sunk from the mirror input on IU, about 1.6 uA |
+| IU | output | the reference current, sunk from the mirror input on IU, about 2.2 uA |
 | VBC | output | the cascode bias sink, about 1 uA PTAT, down to 0.12 V |
 
 The reference benches (bench/iref.tcl, bench/startup.tcl) put a pfet_01v8_lvt diode 15 um
 by 0.35 um on IU as the mirror input. The iref bench finds the operating point at 0 C,
 27 C and 50 C and the VBC sink at 0.4 V and 0.12 V; the start-up bench ramps AVDD from 0 V
-in 1 us and in 100 us and samples IU every 1 us for 150 us.
+in 1 us and in 100 us and samples IU every 1 us for 150 us. The tempco_card bench
+(bench/tempco_card.tcl) emulates the card's coefficient through a copy of the resistor
+parameter file with a plain sheet resistance for each temperature, and reads IU at 0 C,
+27 C and 50 C. With the argument `every` it holds every setting's drift at every corner, as
+signoff/tvc_pvt.toml does.
 
 | Figure | Meaning |
 |---|---|
@@ -118,3 +124,5 @@ in 1 us and in 100 us and samples IU every 1 us for 150 us.
 | iref.supply_ua | AVDD current, the follower branch included |
 | startup.settle_us | time after the ramp until IU stays within 1 % of its operating point |
 | startup.branch_na | current left in the start-up branch 150 us after the ramp |
+| tempco_card.drift_ppm_per_c | the worst drift under the card: setting 2 at 2000 Ohm/sq, and at tt also settings 1 and 3 at 1700 and 2300 Ohm/sq |
+| tempco_card.match_pct | the worst \|IU(27 C) of setting 1, 2 or 3 / IU(27 C) of setting 0 - 1\|, each at the setting's own sheet resistance |
