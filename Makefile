@@ -3,14 +3,18 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout ramp check test clean
+.PHONY: all layout extracted ramp check test clean
 
-all: layout ramp
+all: layout extracted ramp
 
 # layout
 layout:
 	mkdir -p build/mag
 	cd build/mag && $(MAGIC) ../../layout/build.tcl </dev/null
+
+# tvc_ramp extracted for the buffered ramp bench, whose own cell is tvc_ota
+extracted: layout
+	signoff extract signoff/tvc.toml tvc_ramp --to build/extracted --out build/extract
 
 # ramp bench at tt on the extracted tvc_ramp
 ramp: layout
@@ -19,7 +23,7 @@ ramp: layout
 test:
 	bash tests/run.sh --no-signoff
 
-check: layout
+check: layout extracted
 	bash tests/run.sh
 
 # leaf cells from the kit's device generators; the .mag files are committed

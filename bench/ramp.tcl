@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench ngspice.tcl]
 source [file join $root bench netlist.tcl]
 source [file join $root bench headroom.tcl]
+source [file join $root bench conversion.tcl]
 
 foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -12,71 +13,13 @@ foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
 set vdd $env(SIGNOFF_VDD)
 set folder $env(SIGNOFF_DIR)
 
-# conversion timing, ns
-set reset_ns 200
-set armed_ns 50
-set long_armed_ns 10000
-set hold_ns 150
-set long_hold_ns 2000
-set gap_ns 5
-set overlap_ns 1
-set edge_ns 0.2
-set delays {}
-for {set delay 100} {$delay <= 500} {incr delay 10} {
-    lappend delays $delay
-}
-
-# one conversion at the longest delay warms the bias nodes before the measured sweep,
-# and two more at 300 ns after a short and a long armed time close it
-set sequence [list [list 500 $armed_ns]]
-foreach delay $delays {
-    lappend sequence [list $delay $armed_ns]
-}
-lappend sequence [list 300 $armed_ns] [list 300 $long_armed_ns]
-
-proc step {listName time level} {
-    upvar $listName points
-    global edge_ns
-    set last [lindex $points end]
-    lappend points [format %.3fn $time] $last [format %.3fn [expr {$time + $edge_ns}]] $level
-}
-
-# Both steering switches and the reset switch stay on from reset until START, so the
-# ramp cascode's source is driven whenever the array is not ramping; while the array
-# holds, the clamp ties that source to the dump node.
-set reset [list 0 $vdd]
-set gramp [list 0 0]
-set gdump [list 0 0]
-set hold [list 0 0]
-set holdb [list 0 $vdd]
-set reads {}
-set stops {}
-set time 10.0
-foreach conversion $sequence {
-    lassign $conversion delay armed
-    if {[lindex $reset end] != $vdd} {
-        step reset $time $vdd
-        step hold $time 0
-        step holdb $time $vdd
-        step gramp [expr {$time + $overlap_ns}] 0
-    }
-    set start [expr {$time + $reset_ns + $armed}]
-    step reset $start 0
-    step gdump $start $vdd
-    set stop [expr {$start + $delay}]
-    step gdump $stop 0
-    step gramp [expr {$stop + $overlap_ns}] $vdd
-    step hold [expr {$stop + 2 * $overlap_ns}] $vdd
-    step holdb [expr {$stop + 2 * $overlap_ns}] 0
-    lappend reads [expr {$stop + $hold_ns}]
-    lappend stops $stop
-    set time [expr {$stop + $hold_ns + $gap_ns}]
-}
-set late_read [expr {[lindex $stops end] + $long_hold_ns}]
-set time [expr {$late_read + $gap_ns}]
-set idle_reads [lrange $reads end-1 end]
-set reads [lrange $reads 1 end-2]
-set last_stop [lindex $stops end-2]
+set plan [conversion::plan $vdd]
+set delays [dict get $plan delays]
+set reads [dict get $plan reads]
+set idle_reads [dict get $plan idle_reads]
+set late_read [dict get $plan late_read]
+set last_stop [dict get $plan last_stop]
+set time [dict get $plan end]
 
 # devices whose margin is reported
 set devices [netlist::devices $env(SIGNOFF_NETLIST) tvc_ramp]
@@ -101,11 +44,7 @@ puts $out "ibp vbp 0 3.72u"
 puts $out "ibc vbc 0 1u"
 # the buffer that will hold the dump node at the ramp voltage
 puts $out "edump dump 0 ramp 0 1"
-puts $out "vreset reset 0 pwl([join $reset])"
-puts $out "vgramp gramp 0 pwl([join $gramp])"
-puts $out "vgdump gdump 0 pwl([join $gdump])"
-puts $out "vhold hold 0 pwl([join $hold])"
-puts $out "vholdb holdb 0 pwl([join $holdb])"
+conversion::sources $out $plan
 puts $out "xdut avdd avss vbp vbc gramp gdump reset dump ramp hold holdb tvc_ramp"
 puts $out ".end"
 close $out

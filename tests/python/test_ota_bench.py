@@ -93,5 +93,25 @@ class OtaBench(unittest.TestCase):
         self.assertAlmostEqual(ss["window_top_v"], inputs[top], delta=0.0051)
 
 
+class BufferedRamp(unittest.TestCase):
+    def test_linearity_against_a_second_fit(self):
+        done = subprocess.run(["signoff", "sim", "signoff/tvc.toml", "buffered_ramp", "--corner", "tt", "--schematic"],
+                              cwd=ROOT, capture_output=True, text=True)
+        line = re.search(r"^buffered_ramp tt: (.*)$", done.stdout, re.M)
+        if done.returncode != 0 or not line:
+            raise AssertionError(f"the buffered_ramp bench failed:\n{done.stdout}\n{done.stderr}")
+        figures = {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.eE]+)", line[1])}
+        held = numpy.loadtxt(ROOT / "build" / "signoff" / "tvc.sim.buffered_ramp" / "spec" / "buffered_ramp" / "tt" / "buffered_held.txt")
+        delays, volts = held[:, 0], held[:, 1]
+        slope, intercept = numpy.polyfit(delays, volts, 1)
+        inl = numpy.abs(volts - (slope * delays + intercept)).max() / slope
+        dnl = numpy.abs(numpy.diff(volts) / slope / 10 - 1).max()
+        self.assertLess(abs(figures["inl_ns"] / inl - 1), 0.01)
+        self.assertLess(abs(figures["dnl"] / dnl - 1), 0.01)
+        # the buffer follows the ramp to within its offset, so the slope is the ramp's own
+        self.assertLess(abs(figures["slope_mv_per_ns"] / (slope * 1e3) - 1), 1e-3)
+        self.assertGreater(figures["slope_mv_per_ns"], 1.0)
+
+
 if __name__ == "__main__":
     unittest.main()

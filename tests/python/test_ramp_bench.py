@@ -30,7 +30,7 @@ def patched_bench(case):
         done = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "-p1", "-d", str(folder), "-i", str(CASES / case)],
                               capture_output=True, text=True)
         if done.returncode != 0:
-            raise AssertionError(f"{case} does not apply to bench/ramp.tcl:\n{done.stdout}\n{done.stderr}")
+            raise AssertionError(f"{case} does not apply to bench/conversion.tcl:\n{done.stdout}\n{done.stderr}")
 
         # the environment that signoff gives a command bench
         (folder / "run").mkdir()
