@@ -5,11 +5,12 @@ primitives, and a time-to-voltage converter (TVC) channel on SKY130 at 1.2 V bui
 those primitives. The channel converts the time between a start edge and a stop edge into a
 held voltage with a slope of 1.2 mV/ns over a 500 ns range.
 
-Two blocks are built so far. The ramp core, tvc_ramp, holds the cascoded source array
+Three blocks are built so far. The ramp core, tvc_ramp, holds the cascoded source array
 (cc_mirror), the steering pair, the ramp and dump cascodes, the reset switch, the hold clamp
 and the 3.1 pF unit-capacitor array (cap_array). The core of the current reference,
 tvc_iref, holds the PTAT loop, the sensing device and its native follower, the resistor
-string (res_array), the TCSEL switches, the start-up and the cascode bias sink. Every other
+string (res_array), the TCSEL switches, the start-up and the cascode bias sink. The channel
+buffer, tvc_ota, is a two-stage OTA on an interdigitated PFET input pair (ipair). Every other
 block of the channel is on the pending list.
 
 ## Set-up
@@ -18,7 +19,7 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout from the leaf cells, extracts tvc_ramp, runs the ramp bench at tt and prints its figures |
+| `make` | builds every layout from the leaf cells, extracts tvc_ramp into build/extracted for the buffered ramp bench, runs the ramp bench at tt and prints its figures |
 | `make check` | runs the unit tests (Tcl under tclsh and under Magic, Python) and then `signoff run signoff/tvc.toml` |
 
 The tools the project needs are Magic, Netgen, ngspice, KLayout, Python 3 with numpy, Tcl
@@ -82,6 +83,41 @@ for the hold creep.
 | ramp.armed_shift_ns | change of a 300 ns conversion between 50 ns and 10 us armed, in ns |
 | ramp.hold_creep_ns | change of the held output from 150 ns to 2 us after stop, in ns |
 | ramp.headroom_v | smallest margin at 1 ns before the 500 ns stop: VSD - VDSAT of the source and the ramp cascode, and 0.15 V - VSD of the ramp switch |
+
+## tvc_ota
+
+The input pair (ipair, four 10 um by 0.35 um fingers a side, interdigitated, wells on the
+common source) runs in weak inversion and folds into NMOS sinks that hold its drains near
+0.1 V, so the input reaches down to the ramp's bottom at ff_1v3_50c. NMOS cascodes carry the
+folded current to a PMOS mirror, and a common-source NMOS second stage drives OUT. The
+Miller capacitor (0.5 pF, five MIM units) has a res_xhigh_po of about 38 kOhm in series,
+whose zero lifts the phase margin into 2 pF. The second stage sinks the 3.72 uA of the dump
+node at the bottom of the window. Every current is a copy of IBIAS.
+
+| Port | Direction | Function |
+|---|---|---|
+| AVDD | supply | 1.1 V to 1.3 V |
+| AVSS | ground | substrate |
+| INP | input | non-inverting input, the ramp in the channel |
+| INN | input | inverting input, tied to OUT as a follower |
+| OUT | output | drives the dump node and 2 pF |
+| IBIAS | bias | PMOS diode, 1 uA drawn out of it |
+
+The ota bench (bench/ota.tcl) runs the OTA as a follower with 1 uA drawn from IBIAS and 2 pF
+on OUT. The buffered_ramp bench runs the extracted tvc_ramp with the OTA on its dump node
+through the ramp bench's sweep, with a 1 ns make-before-break overlap, and fits the buffered
+output.
+
+| Figure | Meaning |
+|---|---|
+| ota.transfer_ns | largest deviation of the static output from its regression line over 0.10 V to 0.65 V in 10 mV steps, converted to time at 1.2 mV/ns |
+| ota.window_top_v, ota.window_bottom_v | the inputs up to and down to which the follower error stays within 1 mV of its value at 0.35 V |
+| ota.phase_margin_deg | 180 degrees plus the loop gain's phase at 0 dB, the loop broken at INN |
+| ota.overshoot_pct | overshoot of a 10 mV step at 0.35 V, compared in a test with the phase margin through the second-order relation |
+| ota.settling_mv | output 150 ns after a 1.2 mV/ns ramp stops at 0.60 V, against its value 2 us after |
+| ota.current_ua | largest AVDD current over the transfer sweep, IBIAS included |
+| ota.sink_shift_mv | change of the follower error at 0.10 V when 3.72 uA is pushed into OUT |
+| buffered_ramp.inl_ns, buffered_ramp.dnl | INL and DNL of the buffered output, fitted as the ramp bench fits the array |
 
 ## tvc_iref
 
