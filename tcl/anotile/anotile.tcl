@@ -1,7 +1,7 @@
 package provide anotile 0.1
 
 namespace eval anotile {
-    namespace export place surround rows leaf find_leaf terminal cells cell \
+    namespace export place surround rows centroid leaf find_leaf terminal cells cell \
         wire bus via connect well tap_ring label port
 
     variable layers {
@@ -159,6 +159,118 @@ proc anotile::surround {pattern letter} {
     }
     lappend result $edge
     return [join $result \n]
+}
+
+# a row in common-centroid order from {letter count ...}: half of every count is
+# mirrored about the middle, the odd units sit in the middle with the fewest
+# units innermost, and swaps then bring every letter's centroid as near the
+# middle as the counts allow
+proc anotile::centroid {counts} {
+    if {[llength $counts] % 2 != 0} {
+        error "anotile: counts '$counts' must pair letters with numbers"
+    }
+    set total 0
+    dict for {letter count} $counts {
+        if {[string length $letter] != 1 || [string is space $letter]} {
+            error "anotile: letter '$letter' must be one character"
+        }
+        if {![string is integer -strict $count] || $count < 0} {
+            error "anotile: count '$count' of letter '$letter' must be a whole number"
+        }
+        incr total $count
+    }
+    if {$total == 0} {
+        error "anotile: counts '$counts' hold no unit"
+    }
+    return [balanced [split [mirrored $counts] ""]]
+}
+
+proc anotile::mirrored {counts} {
+    set half {}
+    set odd {}
+    dict for {letter count} $counts {
+        if {$count >= 2} {
+            dict set half $letter [expr {$count / 2}]
+        }
+        if {$count % 2} {
+            lappend odd [list $letter $count]
+        }
+    }
+    set side [expr {[dict size $half] ? [mirrored $half] : ""}]
+    set middle ""
+    set first [expr {[llength $odd] % 2}]
+    set index 0
+    foreach item [lsort -integer -index 1 $odd] {
+        set letter [lindex $item 0]
+        if {$index < $first} {
+            set middle $letter
+        } elseif {($index - $first) % 2 == 0} {
+            set middle $letter$middle
+        } else {
+            set middle $middle$letter
+        }
+        incr index
+    }
+    return $side$middle[string reverse $side]
+}
+
+# first moments about the middle, and how far the second moments stray from
+# each letter's share
+proc anotile::moments {cells} {
+    set middle [expr {([llength $cells] - 1) / 2.0}]
+    set first {}
+    set second {}
+    set number {}
+    set index 0
+    foreach letter $cells {
+        set offset [expr {$index - $middle}]
+        if {![dict exists $number $letter]} {
+            dict set first $letter 0.0
+            dict set second $letter 0.0
+        }
+        dict incr number $letter
+        dict set first $letter [expr {[dict get $first $letter] + $offset}]
+        dict set second $letter [expr {[dict get $second $letter] + $offset * $offset}]
+        incr index
+    }
+    set whole [tcl::mathop::+ {*}[dict values $second]]
+    set error 0.0
+    set spread 0.0
+    dict for {letter sum} $first {
+        set error [expr {$error + $sum * $sum}]
+        set share [expr {$whole * [dict get $number $letter] / [llength $cells]}]
+        set spread [expr {$spread + abs([dict get $second $letter] - $share)}]
+    }
+    return [list $error $spread]
+}
+
+# the swap that lowers the first moments most, the least spread among equals,
+# until no swap lowers them
+proc anotile::balanced {cells} {
+    set count [llength $cells]
+    while 1 {
+        set best [list {*}[moments $cells] {}]
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set a [lindex $cells $i]
+                set b [lindex $cells $j]
+                if {$a eq $b} {
+                    continue
+                }
+                set trial [lreplace [lreplace $cells $i $i $b] $j $j $a]
+                lassign [moments $trial] error spread
+                lassign $best best_error best_spread
+                if {$error < $best_error - 1e-9 ||
+                        ([lindex $best 2] ne "" && $error < $best_error + 1e-9 && $spread < $best_spread - 1e-9)} {
+                    set best [list $error $spread $trial]
+                }
+            }
+        }
+        if {[lindex $best 2] eq ""} {
+            return [join $cells ""]
+        }
+        set cells [lindex $best 2]
+    }
 }
 
 # rows run from the top line of the pattern down, and the lower-left corner of

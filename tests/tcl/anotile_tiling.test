@@ -30,6 +30,34 @@ test surround-unequal {unequal rows are refused before the ring is added} -body 
     anotile::surround "A\nAA" D
 } -returnCodes error -result {anotile: pattern row 2 'AA' has 2 cells, row 1 'A' has 1}
 
+# centroid
+
+test centroid-mirror {even halves mirrored about an odd unit in the middle, as in cc_mirror} -body {
+    anotile::centroid {A 4 B 4 C 1}
+} -result ABBACABBA
+
+test centroid-odd-sides {two odd sides around one unit still share its centroid} -body {
+    set order [anotile::centroid {N 1 A 5 B 5}]
+    list $order [lindex [anotile::moments [split $order ""]] 0]
+} -result {BABAANBABBA 0.0}
+
+test centroid-singles {single units take the two middle places of an even row} -body {
+    set order [anotile::centroid {I 2 T 6 N 1 C 1 O 16}]
+    list [string length $order] [string range $order 12 13] [lindex [anotile::moments [split $order ""]] 0]
+} -result {26 NC 0.5}
+
+test centroid-count {a count must be a whole number} -body {
+    anotile::centroid {A 2 B x}
+} -returnCodes error -result {anotile: count 'x' of letter 'B' must be a whole number}
+
+test centroid-letter {a letter must be one character} -body {
+    anotile::centroid {AB 2}
+} -returnCodes error -result {anotile: letter 'AB' must be one character}
+
+test centroid-empty {counts must hold a unit} -body {
+    anotile::centroid {A 0}
+} -returnCodes error -result {anotile: counts 'A 0' hold no unit}
+
 # leaf and find_leaf
 
 test find-leaf-path {a leaf is found on Magic's search path} -body {
