@@ -177,14 +177,16 @@ proc strap_fet {name kind width length half height dummy} {
     rect metal1 $inner $floor $outer $top
 
     # a gate under 0.6 um leaves no room between the strips, so its strip runs down
-    # the left side; at 0.6 um it narrows to keep the vias on the strips 0.14 um clear
+    # the left side, where a via on it stays 0.14 um clear of the source strip; at
+    # 0.6 um it narrows to keep the vias on the strips 0.14 um clear
     if {$length >= 0.6} {
         set strap [expr {$length >= 1 ? 30 : 20}]
         set gate [list -$strap $floor $strap $pad_high]
         rect metal1 -$pad $pad_low $pad $pad_high
     } else {
-        set gate [list -183 $floor -137 $pad_high]
-        rect metal1 -183 $pad_low $pad $pad_high
+        set centre [expr {max(160, $outer + 62)}]
+        set gate [list [expr {-$centre - 23}] $floor [expr {-$centre + 23}] $pad_high]
+        rect metal1 [expr {-$centre - 23}] $pad_low $pad $pad_high
     }
     rect metal1 {*}$gate
     if {$dummy} {
@@ -224,5 +226,26 @@ strap_fet gate_pfet pfet_01v8_lvt 0.42 4 500 6.8 0
 strap_fet startup_cap pfet_01v8_lvt 4 4 500 6.8 0
 strap_fet filter_cap pfet_01v8_lvt 5 10 1100 6.8 0
 strap_fet inverter_pfet pfet_01v8_lvt 1 0.35 240 6.8 0
+
+# buffer leaves
+strap_fet pair_pfet pfet_01v8_lvt 10 0.35 240 11.2 0
+strap_fet pair_pfet_dummy pfet_01v8_lvt 10 0.35 240 11.2 1
+strap_fet mirror_pfet pfet_01v8_lvt 8 2 300 10 0
+strap_fet mirror_pfet_dummy pfet_01v8_lvt 8 2 300 10 1
+strap_fet load_pfet pfet_01v8_lvt 1 4 500 6.8 0
+strap_fet load_pfet_dummy pfet_01v8_lvt 1 4 500 6.8 1
+strap_fet fold_sink nfet_01v8_lvt 8.8 2 300 11.2 0
+strap_fet fold_sink_dummy nfet_01v8_lvt 8.8 2 300 11.2 1
+strap_fet fold_cascode nfet_01v8_lvt 8 0.5 240 11.2 0
+strap_fet fold_cascode_dummy nfet_01v8_lvt 8 0.5 240 11.2 1
+strap_fet stage_nfet nfet_01v8_lvt 8 0.5 240 11.2 0
+strap_fet fold_diode nfet_01v8_lvt 4 4 500 11.2 0
+
+# res_xhigh_po W=0.69 L=13 standing upright, 1.2 x 17.76 um, drawn 12.84 um long
+begin zero_res
+device res_xhigh_po_0p69 {w 0.69 l 13}
+terminal A metal1 -59 1289 59 1710
+terminal B metal1 -59 -1710 59 -1289
+finish zero_res -120 -1776 120 1776
 
 quit -noprompt
