@@ -174,16 +174,20 @@ Match of the 27 C current
 Setting 0 takes about 0.76 of IU from the VGS branch and settings 1 to 3 about 1.4, so the
 ratio of their 27 C currents moves with process by about 0.63 x (e - d), where e is the
 relative change of VGS and d that of the PTAT share. On the schematic of attempt 4 at 27 C,
-e is +4.6 % and -4.5 % at ss_1v1_0c and ff_1v3_50c, and d is +3.1 % and -2.2 %. A
-setting's match therefore spreads over 1.4 % (setting 1) to 3.9 % (setting 3) across the
-three corners, the larger share of setting 3 spreading most. One whole unit of R1 moves all
-three settings by about 4 %. The tap at 25 units centres settings 1 and 2 within 2 % at
-every corner and leaves setting 3 at -3.5 % at ff_1v3_50c.
+e is +4.6 % and -4.5 % at ss_1v1_0c and ff_1v3_50c, and d is +3.1 % and -2.2 % at
+setting 0's sheet. d is not the same for every setting: the loop runs at about 330 nA at
+1700 Ohm/sq and 220 nA at 2300 Ohm/sq, and follows VT less at the lower current, so the
+copies of setting 3 move by only +2.2 % and -1.2 % (review W7). A setting's match therefore
+spreads over 1.4 % (setting 1) to 3.9 % (setting 3) across the three corners. One more unit
+of R1 in series moves a setting's match by about -5 % on the extracted netlist. The tap at
+25 units centres settings 1 and 2 within 2 % at every CI corner and leaves setting 3 at
+-3.5 % at ff_1v3_50c.
 
-Setting 3 could be centred by leaving it a residual drift at tt of about +100 ppm/C, which
-the drift row allows, but that leaves both its drift and its match within a few percent of
-their limits. A finer resistor step at the tap (a half unit) would centre it without that
-cost, and is not drawn.
+No tap meets the row for every setting. A shared tap would have to raise setting 3 by at
+least 1.5 %, which takes setting 1 past +2 % at tt at 1.1 V. A tap of its own for setting 3
+would need about a third of a unit and would leave it at the limit with no margin. Setting 3
+could also be centred by leaving it a residual drift of about +100 ppm/C at tt, which leaves
+both its rows within a few percent of their limits. The row stays on the pending list.
 
 Passive crossings
 -----------------
@@ -301,3 +305,125 @@ ff, 1.3 V and high resistors. The match is missed at six of the twenty corners, 
 by setting 3 at 1.3 V (-2.15 % at tt and -3.54 % at ff). The match also
 moves with the supply, by about 1.7 % for setting 1 from 1.1 V to 1.3 V at tt, because the
 PTAT loop is not cascoded and its current follows AVDD (review V15).
+
+Review of the card settings by a reader who had no part in them
+----------------------------------------------------------------
+
+The reviewer rebuilt the extracted tvc_iref, reran the tempco_card bench at the three CI
+corners with the figures above, and ran decks of their own from the bench's header and
+netlist. The reviewer did not run the full grid, the iref and startup benches, mismatch at
+ss_1v1_0c or ff_1v3_50c, the sensing-device width probe, loop stability, noise, or any DRC,
+LVS or sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 45 15 20
+
+   * - No.
+     - Point
+     - Evidence
+     - Verdict
+     - Action
+   * - W1
+     - The card's factor per temperature and sheet
+     - By hand at 2000 Ohm/sq and 0 C the factor is 1.0634375 (2126.875 Ohm/sq), as in
+       the bench's file; 1700 Ohm/sq at 27 C and 2300 Ohm/sq at 50 C agree. With the sheet
+       fixed, the body is flat (62.776 and 62.772 kOhm at 0 C and 50 C). At the grid's
+       resistor corners the bench fixes the sheet, so those lines vary only the heads.
+     - holds with a condition
+     - Stated with the crossing table.
+   * - W2
+     - Match against setting 0 at the same sheet
+     - Both currents scale with 1/R under the same factor; comparing across sheets would
+       fold the sheet's spread, which the coarse trim takes, into the row.
+     - holds
+     - none
+   * - W3
+     - The drift figures
+     - Reproduced within 0.1 ppm/C and 0.01 % at every corner and setting. Without
+       ngspice's hsa compatibility mode the same deck gives +0.8 and -37.1 ppm/C and a
+       match of -0.13 % for setting 2 at tt; signoff sets hsa, as the kit expects.
+     - holds with a condition
+     - Every bench and second run in the project sets hsa.
+   * - W4
+     - Wrong operating points
+     - Twelve cases agree within 0.01 % with the bench's nodesets, without them, and after a
+       10 us supply ramp. The guard only rejects IU below 0.1 uA, so a partial state would
+       pass it; none occurred.
+     - holds
+     - none
+   * - W5
+     - The hand combination
+     - It is an identity of one run's currents and catches a sign slip in the formula only;
+       the factor's unit tests and the second run cover the emulation.
+     - holds with a condition
+     - none
+   * - W6
+     - Drift spread of 2.47e-3 x dV / V
+     - V = 0.349 V and 0.574 x 0.562 V = 0.323 V at tt; with dV of 22 mV about 160 ppm/C if
+       the share held still. Extracted, the copies' coefficient moves by +280 and -258 ppm/C
+       against the VGS branch's +74 and -75 ppm/C.
+     - holds
+     - none
+   * - W7
+     - Match spread of 0.63 x (e - d)
+     - The coefficient holds (-2.24 % by recombination against -2.29 % measured for setting
+       3 at ff), but d is smaller for setting 3 because its loop current is lower.
+     - holds, attribution to be corrected
+     - Corrected above.
+   * - W8
+     - The sensing device's width
+     - The first-order argument holds; the probe was not rerun.
+     - holds (not run)
+     - none
+   * - W9
+     - Headroom at ss_1v1_0c
+     - Follower VDS 0.152 V at setting 0 and 0.133 V at setting 1 and 1700 Ohm/sq;
+       iref_headroom runs setting 0 only.
+     - holds with a condition
+     - Open. The coarse mirror takes more headroom (review V3).
+   * - W10
+     - Setting 0's drift
+     - 38, 123 and 115 ppm/C nominal. With mismatch, 30 samples: mean 118.6, sd 11.3,
+       worst 137 ppm/C at ss_1v1_0c.
+     - holds with a condition
+     - none
+   * - W11
+     - Curvature
+     - The segments differ by +67 ppm/C at setting 0 and -53 to -58 ppm/C at the card
+       settings at tt; re-centring after extraction would give about 28 ppm/C each way.
+     - holds
+     - The copies were not set again after extraction.
+   * - W12
+     - Mismatch with minimum-width loop and share devices
+     - 30 samples at tt, extracted: the card settings' drift has a mean of 102 to 120 and an
+       sd of 47 to 57 ppm/C, worst 233 ppm/C; 5 to 10 of 30 exceed 150. The match has an sd
+       of 5.6 % to 6.1 %. The loop current's sd is 12 %, and a loop offset adds current
+       with the card's full coefficient (0.37 x 0.12 x 2470, about 110 ppm/C).
+     - does not hold
+     - Open. CI runs the rows without mismatch. About 36 times the loop's device area would
+       bring its current's sd to 2 % (scaling, not run).
+   * - W13
+     - Supply sensitivity
+     - Setting 2 at tt drifts 27 ppm/C at 1.1 V and 58 ppm/C at 1.3 V, and the supply alone
+       moves its match by 1.75 %.
+     - holds with a condition
+     - Open (review V15).
+   * - W14
+     - Leakage at ff_1v3_50c and 50 C
+     - Off copies 263 pA into FS (about 4 ppm/C on setting 0), off gates 137 pA into VP2.
+     - holds
+     - none
+   * - W15
+     - Switching TCSEL, floating nodes
+     - TCSEL stepped 0 to 3 to 0 and 1 to 2 to 1: IU settles within 1 % in 0.17 us to
+       3.45 us and returns to its value; the loop never stops. UB and SA float in setting 3
+       but drive no gate.
+     - holds
+     - none
+   * - W16
+     - Can a tap meet the 2 % match?
+     - No shared tap serves settings 1 and 3 together; a tap of its own for setting 3 needs
+       about 0.31 unit and leaves 1.98 %. The mismatch sd of about 6 % dominates either way.
+     - does not hold
+     - The row stays pending; the half-unit remark was withdrawn.
