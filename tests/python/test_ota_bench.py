@@ -62,8 +62,10 @@ class OtaBench(unittest.TestCase):
         cls.tt = bench_at("tt")
 
     def test_margin_against_the_overshoot_of_a_step(self):
-        self.assertGreater(self.tt["overshoot_pct"], 0)
-        self.assertAlmostEqual(self.tt["phase_margin_deg"], margin_for(self.tt["overshoot_pct"]), delta=5)
+        # into 2 pF the step barely overshoots, so the relation is read into the bench's heavier load
+        self.assertGreater(self.tt["heavy_overshoot_pct"], 1)
+        self.assertAlmostEqual(self.tt["heavy_margin_deg"], margin_for(self.tt["heavy_overshoot_pct"]), delta=5)
+        self.assertLess(self.tt["overshoot_pct"], 10)
 
     def test_current_and_settling_against_a_second_run(self):
         sweep = batch("tt", "vin inp 0 0.35\nxdut avdd 0 inp out out ibias tvc_ota",

@@ -113,7 +113,8 @@ output.
 | ota.transfer_ns | largest deviation of the static output from its regression line over 0.10 V to 0.65 V in 10 mV steps, converted to time at 1.2 mV/ns |
 | ota.window_top_v, ota.window_bottom_v | the inputs up to and down to which the follower error stays within 1 mV of its value at 0.35 V |
 | ota.phase_margin_deg | 180 degrees plus the loop gain's phase at 0 dB, the loop broken at INN |
-| ota.overshoot_pct | overshoot of a 10 mV step at 0.35 V, compared in a test with the phase margin through the second-order relation |
+| ota.overshoot_pct | overshoot of a 10 mV step at 0.35 V into 2 pF |
+| ota.heavy_margin_deg, ota.heavy_overshoot_pct | the phase margin and the step's overshoot into 10 pF, compared in a test through the second-order relation |
 | ota.settling_mv | output 150 ns after a 1.2 mV/ns ramp stops at 0.60 V, against its value 2 us after |
 | ota.current_ua | largest AVDD current over the transfer sweep, IBIAS included |
 | ota.sink_shift_mv | change of the follower error at 0.10 V when 3.72 uA is pushed into OUT |
