@@ -64,15 +64,3 @@ proc ota::overshoot {before peak final} {
     }
     return [expr {max(0.0, ($peak - $final) / $step * 100)}]
 }
-
-# the phase margin that the standard second-order loop gives for an overshoot
-proc ota::margin_for {overshoot} {
-    number $overshoot
-    if {$overshoot <= 0 || $overshoot >= 100} {
-        error "ota: an overshoot of $overshoot % has no second-order damping"
-    }
-    set log [expr {log($overshoot / 100.0)}]
-    set zeta [expr {-$log / sqrt(acos(-1) ** 2 + $log ** 2)}]
-    set root [expr {sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)}]
-    return [expr {atan2(2 * $zeta, $root) * 180 / acos(-1)}]
-}

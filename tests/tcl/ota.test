@@ -68,20 +68,6 @@ test ota-overshoot-2 {a step that does not rise fails} -body {
     ota::overshoot 0.36 0.37 0.35
 } -returnCodes error -result {ota: the step does not rise (0.36 V to 0.35 V)}
 
-# the second-order relation
-
-test ota-margin-1 {damping 0.7 and 0.5: 4.6 % for 65.2 degrees, 16.3 % for 51.8 degrees} -body {
-    list [format %.1f [ota::margin_for 4.6]] [format %.1f [ota::margin_for 16.3]]
-} -result {65.2 51.8}
-
-test ota-margin-2 {less overshoot, more margin} -body {
-    expr {[ota::margin_for 1.0] > [ota::margin_for 2.0]}
-} -result 1
-
-test ota-margin-3 {no overshoot has no damping to read} -body {
-    ota::margin_for 0
-} -returnCodes error -result {ota: an overshoot of 0 % has no second-order damping}
-
 # the bench refuses what it cannot run
 
 test ota-bench-1 {a missing setting fails} -body {

@@ -90,7 +90,7 @@ The input pair (ipair, four 10 um by 0.35 um fingers a side, interdigitated, wel
 common source) runs in weak inversion and folds into NMOS sinks that hold its drains near
 0.1 V, so the input reaches down to the ramp's bottom at ff_1v3_50c. NMOS cascodes carry the
 folded current to a PMOS mirror, and a common-source NMOS second stage drives OUT. The
-Miller capacitor (0.5 pF, five MIM units) has a res_xhigh_po of about 41 kOhm in series,
+Miller capacitor (0.5 pF, five MIM units) has a res_xhigh_po of about 47 kOhm in series,
 whose zero lifts the phase margin into 2 pF. The second stage sinks the 3.72 uA of the dump
 node at the bottom of the window. Every current is a copy of IBIAS.
 
