@@ -56,6 +56,14 @@ def margin_for(overshoot):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
+class SecondOrder(unittest.TestCase):
+    def test_textbook_points(self):
+        # damping 0.7 and 0.5
+        self.assertAlmostEqual(margin_for(4.6), 65.2, delta=0.05)
+        self.assertAlmostEqual(margin_for(16.3), 51.8, delta=0.05)
+        self.assertGreater(margin_for(1.0), margin_for(2.0))
+
+
 class OtaBench(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
