@@ -1,61 +1,60 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798000619
+timestamp 1798011843
 << checkpaint >>
 rect -1460 2197 1460 2228
 rect -1518 -2411 1518 2197
 << nmoslvt >>
-rect -200 -911 200 849
+rect -100 -471 100 409
 << ndiff >>
-rect -258 837 -200 849
-rect -258 -899 -246 837
-rect -212 -899 -200 837
-rect -258 -911 -200 -899
-rect 200 837 258 849
-rect 200 -899 212 837
-rect 246 -899 258 837
-rect 200 -911 258 -899
+rect -158 397 -100 409
+rect -158 -459 -146 397
+rect -112 -459 -100 397
+rect -158 -471 -100 -459
+rect 100 397 158 409
+rect 100 -459 112 397
+rect 146 -459 158 397
+rect 100 -471 158 -459
 << ndiffc >>
-rect -246 -899 -212 837
-rect 212 -899 246 837
+rect -146 -459 -112 397
+rect 112 -459 146 397
 << poly >>
-rect -200 921 200 937
-rect -200 887 -184 921
-rect 184 887 200 921
-rect -200 849 200 887
-rect -200 -937 200 -911
+rect -100 481 100 497
+rect -100 447 -84 481
+rect 84 447 100 481
+rect -100 409 100 447
+rect -100 -497 100 -471
 << polycont >>
-rect -184 887 184 921
+rect -84 447 84 481
 << locali >>
-rect -200 887 -184 921
-rect 184 887 200 921
-rect -246 837 -212 853
-rect -246 -915 -212 -899
-rect 212 837 246 853
-rect 212 -915 246 -899
+rect -100 447 -84 481
+rect 84 447 100 481
+rect -146 397 -112 413
+rect -146 -475 -112 -459
+rect 112 397 146 413
+rect 112 -475 146 -459
 << viali >>
-rect -184 887 184 921
-rect -246 -899 -212 837
-rect 212 -899 246 837
+rect -84 447 84 481
+rect -146 -459 -112 397
+rect 112 -459 146 397
 << metal1 >>
-rect -196 921 196 927
-rect -196 887 -184 921
-rect 184 887 196 921
-rect -196 881 196 887
-rect -252 837 -206 849
-rect -252 -899 -246 837
-rect -212 -899 -206 837
-rect -252 -1151 -206 -899
-rect -30 -1151 30 881
-rect 206 837 252 849
-rect 206 -899 212 837
-rect 246 -899 252 837
-rect 206 -1151 252 -899
+rect -96 481 96 487
+rect -96 447 -84 481
+rect 84 447 96 481
+rect -96 441 96 447
+rect -152 397 -106 409
+rect -152 -459 -146 397
+rect -112 -459 -106 397
+rect -152 -471 -106 -459
+rect 106 397 152 409
+rect 106 -459 112 397
+rect 146 -459 152 397
+rect 106 -471 152 -459
 << labels >>
-rlabel metal1 -252 -1151 -206 849 0 S
-rlabel metal1 206 -1151 252 849 0 D
-rlabel metal1 -30 -1151 30 927 0 G
+rlabel metal1 -152 -471 -106 409 0 S
+rlabel metal1 106 -471 152 409 0 D
+rlabel metal1 -96 441 96 487 0 G
 << properties >>
-string FIXED_BBOX -300 -1237 300 1003
+string FIXED_BBOX -200 -557 200 563
 << end >>

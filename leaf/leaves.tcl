@@ -141,10 +141,15 @@ foreach name {res_unit res_dummy} {
 
 # reference leaves: one finger whose source, drain and gate strips all run down to
 # 0.43 um above the cell bottom, so every m2 track of a row reaches every terminal;
-# the diffusion ends 0.77 um below the top edge whatever the width
-proc strap_fet {name kind width length half height dummy} {
+# the diffusion ends 0.77 um below the top edge whatever the width. A gate reached
+# on its "pad" has no strip, so it keeps off the drain and only a track over the
+# pads reaches it; a "diode" also takes its drain up to that pad. A cut keeps the
+# drain's contacts within that many um of the cell bottom, which takes the drain
+# further off the gate
+proc strap_fet {name kind width length half height dummy {reach strip} {cut 0}} {
     begin $name
     set pfet [string match pfet* $kind]
+    set diffusion [expr {$pfet ? "pdiff" : "ndiff"}]
 
     # the kit's generator rounds each half of the width to the 5 nm grid, so a width
     # of an odd number of steps is drawn one step narrower and then grown at the bottom
@@ -153,12 +158,11 @@ proc strap_fet {name kind width length half height dummy} {
     set drawn [expr {($steps - $odd) / 200.0}]
     device $kind [list w $drawn l $length nf 1]
     set top [expr {round($drawn * 100) - ($pfet ? 36 : 31)}]
+    set channel [expr {round($length * 100)}]
     if {$odd} {
         set gate [dict get {nfet_01v8_lvt nmoslvt pfet_01v8_lvt pmoslvt} $kind]
         set edge [expr {$top - 2 * round($drawn * 100)}]
-        set channel [expr {round($length * 100)}]
-        rect [expr {$pfet ? "pdiff" : "ndiff"}] [expr {-$channel - 58}] [expr {$edge - 1}] \
-            [expr {$channel + 58}] $edge
+        rect $diffusion [expr {-$channel - 58}] [expr {$edge - 1}] [expr {$channel + 58}] $edge
         rect $gate -$channel [expr {$edge - 1}] $channel $edge
         rect poly -$channel [expr {$edge - 27}] $channel [expr {$edge - 26}]
     }
@@ -167,14 +171,34 @@ proc strap_fet {name kind width length half height dummy} {
     set shift [expr {$top + 154}]
     set bottom [expr {$shift - round($height * 200)}]
     set floor [expr {$bottom + 86}]
-    set inner [expr {round($length * 100) + 6}]
+    set inner [expr {$channel + 6}]
     set outer [expr {$inner + 46}]
-    set pad [expr {max(70, round($length * 100) - 4)}]
+    set pad [expr {max(70, $channel - 4)}]
     if {$pfet} {
         rect nwell -$half $bottom $half $shift
     }
+
+    # drain contacts above the cut back to bare diffusion
+    set drain $top
+    if {$cut > 0} {
+        set drain [expr {$bottom + round($cut * 200)}]
+        box values $inner $drain [expr {$outer + 10}] [expr {$top + 20}]
+        erase ${diffusion}c
+        erase viali
+        erase locali
+        erase metal1
+        rect $diffusion $channel $drain [expr {$channel + 58}] $top
+        rect locali [expr {$inner + 6}] $drain [expr {$outer - 6}] [expr {$drain + 16}]
+        incr drain 12
+    }
+    if {$dummy} {
+        set drain $top
+    } elseif {$reach eq "diode"} {
+        set drain $pad_high
+        rect metal1 $pad $pad_low $inner $pad_high
+    }
     rect metal1 -$outer $floor -$inner $top
-    rect metal1 $inner $floor $outer $top
+    rect metal1 $inner $floor $outer $drain
 
     # a gate under 0.6 um leaves no room between the strips, so its strip runs down
     # the left side, where a via on it stays 0.14 um clear of the source strip; at
@@ -183,18 +207,24 @@ proc strap_fet {name kind width length half height dummy} {
         set strap [expr {$length >= 1 ? 30 : 20}]
         set gate [list -$strap $floor $strap $pad_high]
         rect metal1 -$pad $pad_low $pad $pad_high
-    } else {
+    } elseif {$reach eq "strip"} {
         set centre [expr {max(160, $outer + 62)}]
         set gate [list [expr {-$centre - 23}] $floor [expr {-$centre + 23}] $pad_high]
         rect metal1 [expr {-$centre - 23}] $pad_low $pad $pad_high
+    } else {
+        error "$name: a gate under 0.6 um needs its strip"
     }
-    rect metal1 {*}$gate
+    if {$reach eq "strip"} {
+        rect metal1 {*}$gate
+    } else {
+        set gate [list -$pad $pad_low $pad $pad_high]
+    }
     if {$dummy} {
         rect metal1 -$outer [expr {$top - 64}] $outer $pad_high
         terminal TIE metal1 -$outer $floor -$inner $top
     } else {
         terminal S metal1 -$outer $floor -$inner $top
-        terminal D metal1 $inner $floor $outer $top
+        terminal D metal1 $inner $floor $outer $drain
         terminal G metal1 {*}$gate
     }
     finish $name -$half $bottom $half $shift
@@ -230,22 +260,43 @@ strap_fet inverter_pfet pfet_01v8_lvt 1 0.35 240 6.8 0
 # buffer leaves
 strap_fet pair_pfet pfet_01v8_lvt 10 0.35 240 11.2 0
 strap_fet pair_pfet_dummy pfet_01v8_lvt 10 0.35 240 11.2 1
-strap_fet mirror_pfet pfet_01v8_lvt 8 2 300 10 0
-strap_fet mirror_pfet_dummy pfet_01v8_lvt 8 2 300 10 1
-strap_fet load_pfet pfet_01v8_lvt 1 4 500 6.8 0
+
+# bias units 8.8 um high, their drains, mostly OUT and TAIL, contacted only near
+# the tracks under the diffusion
+strap_fet mirror_pfet pfet_01v8_lvt 6 1.5 240 8.8 0 pad 2.95
+strap_fet mirror_pfet_dummy pfet_01v8_lvt 6 1.5 240 8.8 1 pad 2.95
+
+strap_fet load_pfet pfet_01v8_lvt 1 4 500 6.8 0 pad
+strap_fet load_diode pfet_01v8_lvt 1 4 500 6.8 0 diode
 strap_fet load_pfet_dummy pfet_01v8_lvt 1 4 500 6.8 1
-strap_fet fold_sink nfet_01v8_lvt 8.8 2 300 11.2 0
-strap_fet fold_sink_dummy nfet_01v8_lvt 8.8 2 300 11.2 1
+strap_fet fold_sink nfet_01v8_lvt 4.4 1 200 5.6 0 pad
+strap_fet fold_sink_diode nfet_01v8_lvt 4.4 1 200 5.6 0 diode
+strap_fet fold_sink_dummy nfet_01v8_lvt 4.4 1 200 5.6 1
 strap_fet fold_cascode nfet_01v8_lvt 8 0.5 240 11.2 0
 strap_fet fold_cascode_dummy nfet_01v8_lvt 8 0.5 240 11.2 1
 strap_fet stage_nfet nfet_01v8_lvt 8 0.5 240 11.2 0
 strap_fet fold_diode nfet_01v8_lvt 4 4 500 11.2 0
 
-# res_xhigh_po W=0.69 L=13 standing upright, 1.2 x 17.76 um, drawn 12.84 um long
+# the two 8/0.5 fingers of the cascode on A around one drain, which halves the
+# junction on A, 3.0 x 11.2 um. The sources are joined under the diffusion and the
+# gate strip runs down the left side as in strap_fet
+begin fold_cascode_pair
+device nfet_01v8_lvt {w 8 l 0.5 nf 2}
+rect metal1 -181 -1231 -135 769
+rect metal1 135 -1231 181 769
+rect metal1 -181 -1231 181 -1185
+rect metal1 -266 -1231 -220 847
+rect metal1 -266 801 125 847
+terminal S metal1 -181 -1231 -135 769
+terminal D metal1 -23 -831 23 769
+terminal G metal1 -266 -1231 -220 847
+finish fold_cascode_pair -300 -1317 300 923
+
+# res_xhigh_po W=0.69 L=15 standing upright, 1.2 x 19.76 um, drawn 14.84 um long
 begin zero_res
-device res_xhigh_po_0p69 {w 0.69 l 13}
-terminal A metal1 -59 1289 59 1710
-terminal B metal1 -59 -1710 59 -1289
-finish zero_res -120 -1776 120 1776
+device res_xhigh_po_0p69 {w 0.69 l 15}
+terminal A metal1 -59 1489 59 1910
+terminal B metal1 -59 -1910 59 -1489
+finish zero_res -120 -1976 120 1976
 
 quit -noprompt

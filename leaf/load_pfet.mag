@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798000619
+timestamp 1798011843
 << checkpaint >>
 rect -1760 -2402 1760 1478
 << nwell >>
@@ -48,7 +48,6 @@ rect -452 52 -406 64
 rect -452 -124 -446 52
 rect -412 -124 -406 52
 rect -452 -1056 -406 -124
-rect -30 -1056 30 105
 rect 406 52 452 64
 rect 406 -124 412 52
 rect 446 -124 452 52
@@ -56,7 +55,7 @@ rect 406 -1056 452 -124
 << labels >>
 rlabel metal1 -452 -1056 -406 64 0 S
 rlabel metal1 406 -1056 452 64 0 D
-rlabel metal1 -30 -1056 30 151 0 G
+rlabel metal1 -396 105 396 151 0 G
 << properties >>
 string FIXED_BBOX -500 -1142 500 218
 << end >>

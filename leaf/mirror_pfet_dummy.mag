@@ -1,59 +1,61 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798000619
+timestamp 1798011843
 << checkpaint >>
 rect -1560 -2342 1560 2178
 << nwell >>
-rect -300 -1082 300 918
+rect -240 664 240 718
+rect -244 -698 244 664
+rect -240 -1042 240 -698
 << pmoslvt >>
-rect -200 -836 200 764
+rect -150 -636 150 564
 << pdiff >>
-rect -258 752 -200 764
-rect -258 -824 -246 752
-rect -212 -824 -200 752
-rect -258 -836 -200 -824
-rect 200 752 258 764
-rect 200 -824 212 752
-rect 246 -824 258 752
-rect 200 -836 258 -824
+rect -208 552 -150 564
+rect -208 -624 -196 552
+rect -162 -624 -150 552
+rect -208 -636 -150 -624
+rect 150 -452 208 564
+rect 150 -624 162 -452
+rect 196 -624 208 -452
+rect 150 -636 208 -624
 << pdiffc >>
-rect -246 -824 -212 752
-rect 212 -824 246 752
+rect -196 -624 -162 552
+rect 162 -624 196 -452
 << poly >>
-rect -200 845 200 861
-rect -200 811 -184 845
-rect 184 811 200 845
-rect -200 764 200 811
-rect -200 -862 200 -836
+rect -150 645 150 661
+rect -150 611 -134 645
+rect 134 611 150 645
+rect -150 564 150 611
+rect -150 -662 150 -636
 << polycont >>
-rect -184 811 184 845
+rect -134 611 134 645
 << locali >>
-rect -200 811 -184 845
-rect 184 811 200 845
-rect -246 752 -212 768
-rect -246 -840 -212 -824
-rect 212 752 246 768
-rect 212 -840 246 -824
+rect -150 611 -134 645
+rect 134 611 150 645
+rect -196 552 -162 568
+rect -196 -640 -162 -624
+rect 162 -452 196 -436
+rect 162 -640 196 -624
 << viali >>
-rect -184 811 184 845
-rect -246 -824 -212 752
-rect 212 -824 246 752
+rect -134 611 134 645
+rect -196 -624 -162 552
+rect 162 -624 196 -452
 << metal1 >>
-rect -252 845 252 851
-rect -252 811 -184 845
-rect 184 811 252 845
-rect -252 752 252 811
-rect -252 -824 -246 752
-rect -212 700 212 752
-rect -212 -824 -206 700
-rect -252 -996 -206 -824
-rect -30 -996 30 700
-rect 206 -824 212 700
-rect 246 -824 252 752
-rect 206 -996 252 -824
+rect -202 645 202 651
+rect -202 611 -134 645
+rect 134 611 202 645
+rect -202 552 202 611
+rect -202 -624 -196 552
+rect -162 500 202 552
+rect -162 -624 -156 500
+rect -202 -956 -156 -624
+rect 156 -452 202 500
+rect 156 -624 162 -452
+rect 196 -624 202 -452
+rect 156 -956 202 -624
 << labels >>
-rlabel metal1 -252 -996 -206 764 0 TIE
+rlabel metal1 -202 -956 -156 564 0 TIE
 << properties >>
-string FIXED_BBOX -300 -1082 300 918
+string FIXED_BBOX -240 -1042 240 718
 << end >>
