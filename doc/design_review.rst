@@ -20,10 +20,10 @@ A finding whose part is not built yet names that part. Its test is written with 
    * - 1
      - Buffer input cut off at the bottom of the fit window
      - tvc_ota folds its PFET pair into sinks that hold the pair's drains near 0.1 V. The ota
-       bench's rows ota_transfer, ota_window_top and ota_window_bottom cover the finding;
-       on the schematic the transfer error is 0.003 ns to 0.25 ns, the window's top
-       0.69 V at ss_1v1_0c and its bottom 0.065 V at ff_1v3_50c. The extracted rows wait for
-       the buffer's layout. The inl row comes with the channel.
+       bench's rows ota_transfer, ota_window_top and ota_window_bottom cover the finding.
+       On the extracted tvc_ota (signoff run of the buffer's layout) the transfer error is
+       0.002 ns to 0.27 ns, the window's top 0.69 V at ss_1v1_0c and its bottom 0.07 V at
+       ff_1v3_50c. The inl row comes with the channel.
    * - 2
      - Trim window too narrow at the passive crossings
      - Not built yet (tvc_iref and the calibration routine). The passive crossings of
@@ -57,9 +57,11 @@ A finding whose part is not built yet names that part. Its test is written with 
        1 ns after the dump switch turns on at every stop. With the steering pair ahead of
        the cascodes the split during the overlap no longer depends on the dump node's
        voltage (S6 below). The buffered_ramp bench runs the extracted tvc_ramp with tvc_ota
-       on the dump node and a 1 ns overlap; with the schematic buffer its INL is 0.19 ns to
-       0.72 ns and its DNL 0.031 at ff_1v3_50c, against 0.03 (rows buffered_inl and
-       buffered_dnl, pending).
+       on the dump node and a 1 ns overlap. With the extracted buffer (signoff run of the
+       buffer's layout) the INL is 0.49 ns to 0.78 ns against 1.5 ns (buffered_inl). The DNL
+       is 0.034 to 0.091 against 0.03 and stays pending (buffered_dnl): the buffer leaves
+       the saturation of the armed state about 100 ns after START, which is set by the
+       buffer and not by the overlap.
    * - 9
      - res_xhigh_po loses its temperature coefficient in ngspice
      - The resistor probe (tests/tcl/card.test) asserts that the kit's body is flat and
