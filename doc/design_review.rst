@@ -59,9 +59,10 @@ A finding whose part is not built yet names that part. Its test is written with 
        voltage (S6 below). The buffered_ramp bench runs the extracted tvc_ramp with tvc_ota
        on the dump node and a 1 ns overlap. With the extracted buffer (signoff run of the
        buffer's layout) the INL is 0.49 ns to 0.78 ns against 1.5 ns (buffered_inl). The DNL
-       is 0.034 to 0.091 against 0.03 and stays pending (buffered_dnl): the buffer leaves
-       the saturation of the armed state about 100 ns after START, which is set by the
-       buffer and not by the overlap.
+       is 0.034 to 0.091 against 0.03 and stays pending (buffered_dnl). The worst step is
+       the first one. The buffer saturates while the array is held below its output floor,
+       lags the ramp by 45 mV to 90 mV at STOP for D = 100 ns to 150 ns, and still carries
+       part of that lag at the read. This is set by the buffer and not by the overlap.
    * - 9
      - res_xhigh_po loses its temperature coefficient in ngspice
      - The resistor probe (tests/tcl/card.test) asserts that the kit's body is flat and
