@@ -299,4 +299,150 @@ terminal A metal1 -59 1489 59 1910
 terminal B metal1 -59 -1910 59 -1489
 finish zero_res -120 -1976 120 1976
 
+# series stacks of single fingers side by side, each diffusion 0.27 um off the
+# last, their tops level 0.77 um below the cell top as in strap_fet. Devices are
+# {width length gate}; neighbours with one gate name share a bar over their pads,
+# and every inner node is a bar over the strips under the pads. The source of the
+# first and the drain of the last run down to the floor, and so does one strip of
+# each gate, down the left side when the first gate is short. A join ties the
+# inner node after that device to its pad. A span widens the cell to that many um
+proc place_device {kind width length x y} {
+    device $kind [list w $width l $length nf 1]
+    box values -5000 -5000 5000 5000
+    select area
+    move to [expr {$x + 95000}] [expr {$y - 5000}]
+    select clear
+}
+
+proc stack_fet {name kind devices height dummy {join -1} {span 0}} {
+    begin $name
+    set pfet [string match pfet* $kind]
+    set top [expr {$pfet ? -36 : -31}]
+    set pad_low [expr {$top + ($pfet ? 41 : 32)}]
+    set pad_high [expr {$pad_low + 46}]
+    set shift [expr {$top + 154}]
+    set bottom [expr {$shift - round($height * 200)}]
+    set floor [expr {$bottom + 86}]
+
+    set x 0
+    set last ""
+    foreach item $devices {
+        lassign $item width length gate
+        set channel [expr {round($length * 100)}]
+        set extent [expr {$channel + 58}]
+        if {$last ne ""} {
+            incr x [expr {$last + 54 + $extent}]
+        }
+        lappend shapes [dict create x $x width [expr {round($width * 100)}] length $length \
+            gate $gate channel $channel extent $extent inner [expr {$channel + 6}] \
+            outer [expr {$channel + 52}] pad [expr {max(70, $channel - 4)}]]
+        place_device $kind $width $length $x [expr {-round($width * 100)}]
+        set last $extent
+    }
+    box values 50000 -50000 150000 50000
+    select area
+    move to -50000 -50000
+    select clear
+
+    # pads, and bars over the pads of a shared gate
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        set this [lindex $shapes $i]
+        dict with this {
+            rect metal1 [expr {$x - $pad}] $pad_low [expr {$x + $pad}] $pad_high
+        }
+        if {$i + 1 < $count} {
+            set next [lindex $shapes [expr {$i + 1}]]
+            if {[dict get $next gate] eq [dict get $this gate]} {
+                rect metal1 [expr {[dict get $this x] - [dict get $this pad]}] $pad_low \
+                    [expr {[dict get $next x] + [dict get $next pad]}] $pad_high
+            }
+
+            # inner node
+            set left [expr {[dict get $this x] + [dict get $this inner]}]
+            set right [expr {[dict get $next x] - [dict get $next inner]}]
+            rect metal1 $left [expr {$top - 46}] $right $top
+            rect metal1 $left [expr {-2 * [dict get $this width] - $top}] \
+                [expr {$left + 46}] $top
+            rect metal1 [expr {$right - 46}] [expr {-2 * [dict get $next width] - $top}] \
+                $right $top
+            if {$i == $join} {
+                rect metal1 [expr {min($left, [dict get $this x] + [dict get $this pad])}] \
+                    $pad_low [expr {$left + 46}] $pad_high
+                rect metal1 $left $top [expr {$left + 46}] $pad_high
+            }
+        }
+    }
+
+    # outer strips, and a strip for each gate
+    set first [lindex $shapes 0]
+    set final [lindex $shapes end]
+    set source [list [expr {[dict get $first x] - [dict get $first outer]}] $floor \
+        [expr {[dict get $first x] - [dict get $first inner]}] $top]
+    set drain [list [expr {[dict get $final x] + [dict get $final inner]}] $floor \
+        [expr {[dict get $final x] + [dict get $final outer]}] $top]
+    set left [expr {[dict get $first x] - [dict get $first extent]}]
+    set gates {}
+    foreach shape $shapes {
+        dict with shape {
+            if {[dict exists $gates $gate]} {
+                continue
+            }
+            if {$length >= 0.6} {
+                set strap [expr {$length >= 1 ? 30 : 20}]
+                dict set gates $gate [list [expr {$x - $strap}] $floor [expr {$x + $strap}] $pad_high]
+            } elseif {$shape eq $first} {
+                set centre [expr {max(160, $outer + 62)}]
+                dict set gates $gate [list [expr {$x - $centre - 23}] $floor [expr {$x - $centre + 23}] $pad_high]
+                rect metal1 [expr {$x - $centre - 23}] $pad_low [expr {$x - $pad}] $pad_high
+                set left [expr {min($left, $x - $centre - 32)}]
+            } else {
+                error "$name: a short gate needs the first place"
+            }
+        }
+    }
+    set left [expr {$left - 35}]
+    set right [expr {[dict get $final x] + [dict get $final extent] + 30}]
+    if {$span > 0} {
+        set right [expr {$left + round($span * 200)}]
+    }
+    if {$pfet} {
+        rect nwell $left $bottom $right $shift
+    }
+    if {$dummy} {
+        rect metal1 [lindex $source 0] [expr {$top - 64}] [lindex $drain 2] $pad_high
+        rect metal1 {*}$source
+        terminal TIE metal1 {*}$source
+    } else {
+        rect metal1 {*}$source
+        rect metal1 {*}$drain
+        terminal S metal1 {*}$source
+        terminal D metal1 {*}$drain
+        dict for {gate shape} $gates {
+            rect metal1 {*}$shape
+            terminal $gate metal1 {*}$shape
+        }
+    }
+    finish $name $left $bottom $right $shift
+}
+
+# coarse mirror units 11.2 um high: the input's pair, the output's three with the
+# outer cascode gate on C, the replica with its inner node on the gate
+set coarse {{0.5 0.35 G} {4 0.35 G} {4 1 C}}
+stack_fet coarse_out pfet_01v8_lvt $coarse 11.2 0
+stack_fet coarse_replica pfet_01v8_lvt $coarse 11.2 0 1
+stack_fet coarse_dummy pfet_01v8_lvt $coarse 11.2 1
+stack_fet coarse_in pfet_01v8_lvt [lrange $coarse 0 1] 11.2 0 -1 4.8
+
+# dac units 11.2 um high
+stack_fet dac_unit nfet_01v8_lvt {{1.5 8 G} {4 1 G}} 11.2 0
+stack_fet dac_dummy nfet_01v8_lvt {{1.5 8 G} {4 1 G}} 11.2 1
+
+# rtrim decode, feed sink and trim switches 11.2 um high, for the tracks they need
+strap_fet trim_inverter_nfet nfet_01v8_lvt 0.42 0.35 240 11.2 0
+strap_fet trim_inverter_pfet pfet_01v8_lvt 0.42 1 200 11.2 0
+strap_fet trim_gate_nfet nfet_01v8_lvt 0.42 4 500 11.2 0
+strap_fet trim_gate_pfet pfet_01v8_lvt 0.42 4 500 11.2 0
+strap_fet trim_switch nfet_01v8_lvt 1 0.35 240 11.2 0
+
 quit -noprompt
