@@ -290,8 +290,163 @@ iref::column AVSS $x(AVSS) $port_y(MID) $port_y(AVSS) $avss_y
 iref::hook NA $y(share,0) [list $share N D] $x(NA)
 iref::column NA $x(NA) $y(share,0) $y(switch,1)
 
-# IU from the follower out to the right edge
-iref::hook IU $y(switch,2) [list $switch F D] $edge
+# coarse mirror in one row over the caps and gate switches on a shared ring side:
+# I input units, A output units on VCO, B, C and E the groups on VG1, VG2 and VG3,
+# F the feed and R the replica
+set order [anotile::centroid {I 39 A 10 B 3 C 3 E 3 F 1 R 1}]
+set coarse [anotile::place D${order}D {
+    D coarse_dummy I coarse_in A coarse_out B coarse_out C coarse_out E coarse_out
+    F coarse_out R coarse_replica
+} -at [list $ring_margin [expr {[lindex $ring(caps) 3] - $ring_margin + $adjoin}]] -name coarse]
+lassign [dict get $coarse box] coarse_left coarse_bottom coarse_right coarse_top
+
+# rtrim decode pfets beside it on a shared ring side
+set decode [anotile::place abcdefghijkl {
+    a trim_inverter_pfet b trim_inverter_pfet c trim_gate_pfet d trim_gate_pfet
+    e trim_gate_pfet f trim_gate_pfet g trim_gate_pfet h trim_gate_pfet
+    i trim_gate_pfet j trim_gate_pfet k trim_gate_pfet l trim_gate_pfet
+} -at [list [expr {$coarse_right + $adjoin}] $coarse_bottom] -name decode]
+lassign [dict get $decode box] decode_left decode_bottom decode_right decode_top
+
+# dac in four rows right of the sink on a shared ring side: R reference units, K
+# fixed units, a to e the units of trim bits 0 to 4, X a dummy in place of bit 0's
+# unit; the outer rows and the inner rows are each other's mirror image
+set dac_outer [anotile::centroid {R 3 K 16 e 5 d 2 c 1}]
+set dac_inner [anotile::centroid {R 4 K 15 e 3 d 2 c 1 b 1 a 1}]
+set dac_map {D dac_dummy X dac_dummy R dac_unit K dac_unit a dac_unit b dac_unit c dac_unit d dac_unit e dac_unit}
+set dac_height [dict get [anotile::leaf dac_unit] height]
+set dac_top [expr {[lindex $ring(share) 3] - $ring_margin}]
+set dac_x [expr {$block_right - $width + $ring_margin}]
+set index 0
+foreach order [list [string reverse $dac_outer] [string map {a X} [string reverse $dac_inner]] $dac_inner $dac_outer] {
+    set bottom [expr {$dac_top - $dac_height - (3 - $index) * ($dac_height + $adjoin)}]
+    set dac($index) [anotile::place D${order}D $dac_map -at [list $dac_x $bottom] -name dac$index]
+    incr index
+}
+
+# decode nfets, feed sink and trim switches over the top dac row on a shared side
+set trim [anotile::place abcdefghijklmn {
+    a trim_inverter_nfet b trim_inverter_nfet c trim_gate_nfet d trim_gate_nfet
+    e trim_gate_nfet f trim_gate_nfet g trim_gate_nfet h trim_gate_nfet i trim_gate_nfet
+    j trim_switch k trim_switch l trim_switch m trim_switch n trim_switch
+} -at [list $decode_left [expr {$dac_top + $adjoin}]] -name trim]
+lassign [dict get $trim box] trim_left trim_bottom trim_right trim_top
+
+foreach {name kind} {coarse ntap decode ntap trim ptap} {
+    set array [set $name]
+    set ring($name) [iref::ring $kind $array $ring_margin]
+    set bottom [lindex [dict get $array box] 1]
+    for {set index 0} {$index < 14} {incr index} {
+        set y($name,$index) [iref::track $bottom $index]
+    }
+}
+for {set row 0} {$row < 4} {incr row} {
+    set ring(dac$row) [iref::ring ptap $dac($row) $ring_margin]
+    set bottom [lindex [dict get $dac($row) box] 1]
+    foreach {net index} {VNB 0 IOUT 2 T0D 4 T1D 5 T2D 6 T3D 7 T4D 8} {
+        set y(dac$row,$net) [iref::track $bottom $index]
+    }
+}
+set outer_right [tcl::mathfunc::max [lindex $ring(dac0) 2] [lindex $ring(trim) 2] [lindex $ring(decode) 2]]
+set outer_edge [expr {$outer_right - 0.2}]
+
+# supplies and dummies of the new rows
+iref::tie $coarse IABCEFR S $ring(coarse)
+iref::tie $coarse D TIE $ring(coarse)
+iref::tie $decode abchkl S $ring(decode)
+iref::tie $trim abhi S $ring(trim)
+for {set row 0} {$row < 4} {incr row} {
+    iref::tie $dac($row) RKabcde S $ring(dac$row)
+    iref::tie $dac($row) DX TIE $ring(dac$row)
+}
+
+# IU from the follower round the block's corner up to the coarse row
+set x(IU) [expr {$block_right + 1.1}]
+set x(VNB) [expr {$x(IU) + 1.5}]
+iref::hook IU $y(switch,2) [list $switch F D] $x(IU)
+
+# coarse row; VCO and the gate groups run on into the decode row
+iref::hook IU $y(coarse,0) [list $coarse IABCEF G $coarse I D] $x(IU)
+iref::hook VNB $y(coarse,2) [list $coarse ABCE D] $x(VNB)
+iref::hook VCO $y(coarse,4) [list $coarse AFR C $coarse R D $decode efgi D]
+iref::hook VG1 $y(coarse,5) [list $coarse B C $decode d D $decode ef S]
+iref::hook VG2 $y(coarse,6) [list $coarse C C $decode g S $decode h D]
+iref::hook VG3 $y(coarse,7) [list $coarse E C $decode j S $decode kl D]
+
+# decode row; its nets go down to the trim row on columns over both
+set index 0
+foreach net {R0B R1B RTRIM0 RTRIM1 VCO VG1 VG2 VG3 P3 FN} {
+    set x($net) [expr {$decode_left + 1.0 + 3.0 * $index}]
+    incr index
+}
+iref::hook FN $y(coarse,9) [list $coarse F D] $x(FN)
+iref::hook R0B $y(decode,1) [list $decode a D $decode ei G] $x(R0B)
+iref::hook R1B $y(decode,3) [list $decode b D $decode fgj G] $x(R1B)
+iref::hook RTRIM0 $y(decode,8) [list $decode ack G] $x(RTRIM0)
+iref::hook RTRIM1 $y(decode,10) [list $decode bdhl G] $x(RTRIM1)
+iref::hook U1 $y(decode,11) [list $decode c D $decode d S]
+iref::hook P3 $y(decode,12) [list $decode i S $decode j D] $x(P3)
+foreach net {VCO VG1 VG2 VG3} index {4 5 6 7} {
+    iref::run $net $y(decode,$index) $x($net)
+}
+
+# trim row: decode nfets and the feed sink on the left, the switches on the right
+iref::hook R0B $y(trim,0) [list $trim a D] $x(R0B)
+iref::hook R1B $y(trim,1) [list $trim b D] $x(R1B)
+iref::hook RTRIM0 $y(trim,2) [list $trim acf G] [list $x(RTRIM0) $outer_edge]
+iref::hook RTRIM1 $y(trim,3) [list $trim bdeg G] [list $x(RTRIM1) $outer_edge]
+iref::hook VCO $y(trim,4) [list $trim cdef D $trim i D] $x(VCO)
+iref::hook VG1 $y(trim,5) [list $trim cd S] $x(VG1)
+iref::hook VG2 $y(trim,6) [list $trim e S] $x(VG2)
+iref::hook VG3 $y(trim,7) [list $trim g S] $x(VG3)
+iref::hook P3 $y(trim,8) [list $trim f S $trim g D] $x(P3)
+iref::hook FN $y(trim,9) [list $trim h D $trim hi G] $x(FN)
+set x(IOUT) [expr {$trim_right + 1.0}]
+iref::hook IOUT $y(trim,10) [list $trim jklmn S] [list $x(IOUT) $outer_edge]
+foreach bit {0 1 2 3 4} letter {j k l m n} track {11 12 13 5 6} {
+    set trim_y(TRIM$bit) $y(trim,$track)
+    iref::hook TRIM$bit $y(trim,$track) [list $trim $letter G] $outer_edge
+}
+foreach bit {0 1 2 3 4} letter {j k l m n} track {7 8 9 0 1} {
+    set x(T${bit}D) [iref::strip $trim $letter D]
+    set trim_y(T${bit}D) $y(trim,$track)
+    iref::hook T${bit}D $y(trim,$track) [list $trim $letter D]
+}
+iref::column R0B $x(R0B) $y(trim,0) $y(decode,1)
+iref::column R1B $x(R1B) $y(trim,1) $y(decode,3)
+iref::column RTRIM0 $x(RTRIM0) $y(trim,2) $y(decode,8)
+iref::column RTRIM1 $x(RTRIM1) $y(trim,3) $y(decode,10)
+iref::column VCO $x(VCO) $y(trim,4) $y(decode,4)
+iref::column VG1 $x(VG1) $y(trim,5) $y(decode,5)
+iref::column VG2 $x(VG2) $y(trim,6) $y(decode,6)
+iref::column VG3 $x(VG3) $y(trim,7) $y(decode,7)
+iref::column P3 $x(P3) $y(trim,8) $y(decode,12)
+iref::column FN $x(FN) $y(trim,9) $y(coarse,9)
+
+# dac rows: gates and reference drains on VNB, the fixed units on IOUT, each bit's
+# units on its switch
+set stops(VNB) [list $y(coarse,2)]
+set stops(IOUT) [list $y(trim,10)]
+foreach bit {0 1 2 3 4} {
+    set stops(T${bit}D) [list $trim_y(T${bit}D)]
+}
+for {set row 0} {$row < 4} {incr row} {
+    set array $dac($row)
+    iref::hook VNB $y(dac$row,VNB) [list $array RKabcde G $array R D] $x(VNB)
+    lappend stops(VNB) $y(dac$row,VNB)
+    iref::hook IOUT $y(dac$row,IOUT) [list $array K D] $x(IOUT)
+    lappend stops(IOUT) $y(dac$row,IOUT)
+    foreach bit {0 1 2 3 4} letter {a b c d e} {
+        if {[llength [anotile::cells $array $letter]]} {
+            iref::hook T${bit}D $y(dac$row,T${bit}D) [list $array $letter D] $x(T${bit}D)
+            lappend stops(T${bit}D) $y(dac$row,T${bit}D)
+        }
+    }
+}
+foreach net {VNB IOUT T0D T1D T2D T3D T4D} {
+    iref::column $net $x($net) {*}$stops($net)
+}
+iref::column IU $x(IU) $y(switch,2) $y(coarse,0)
 
 # supplies to the right edge
 set avdd_x [expr {[lindex $ring(select) 2] - $width / 2}]
@@ -305,14 +460,18 @@ set half [expr {$track_width / 2}]
 set index 0
 foreach {net at edge use} [list AVDD $y(select,2) $block_right power AVSS $y(switch,0) $block_right ground \
         TCSEL0 $y(select,6) $block_right signal TCSEL1 $y(select,7) $block_right signal \
-        IU $y(switch,2) $block_right signal VBC $y(sink,0) $block_left signal] {
+        RTRIM0 $y(trim,2) $outer_right signal RTRIM1 $y(trim,3) $outer_right signal \
+        TRIM0 $trim_y(TRIM0) $outer_right signal TRIM1 $trim_y(TRIM1) $outer_right signal \
+        TRIM2 $trim_y(TRIM2) $outer_right signal TRIM3 $trim_y(TRIM3) $outer_right signal \
+        TRIM4 $trim_y(TRIM4) $outer_right signal IOUT $y(trim,10) $outer_right signal \
+        VBC $y(sink,0) $block_left signal] {
     set inner [expr {$edge == $block_left ? $edge + 1.0 : $edge - 1.0}]
     anotile::port $net m2 [expr {min($edge, $inner)}] [expr {$at - $half}] \
         [expr {max($edge, $inner)}] [expr {$at + $half}] [incr index] $use
 }
 
 # inner nets named for the benches
-foreach net {VN2 VP2 ST NA FS F} {
+foreach net {VN2 VP2 ST NA FS F IU VNB VCO} {
     iref::name $net
 }
 
