@@ -299,4 +299,24 @@ terminal A metal1 -59 1489 59 1910
 terminal B metal1 -59 -1910 59 -1489
 finish zero_res -120 -1976 120 1976
 
+# p-tap ring pieces 0.41 um wide for anotile::ring: a corner with one contact, and
+# 1 um sides with a contact every 0.5 um, so the contacts keep their pitch across joins
+proc ring_piece {name width height cuts} {
+    begin $name
+    rect psubdiff 0 0 $width $height
+    rect locali 0 0 $width $height
+    rect metal1 0 0 $width $height
+    foreach {x y} $cuts {
+        rect psubdiffcont [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    }
+    foreach {x y} $cuts {
+        rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    }
+    finish $name 0 0 $width $height
+}
+
+ring_piece ring_corner 82 82 {41 41}
+ring_piece ring_side_h 200 82 {50 41 150 41}
+ring_piece ring_side_v 82 200 {41 50 41 150}
+
 quit -noprompt
