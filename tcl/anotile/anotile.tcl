@@ -2,7 +2,7 @@ package provide anotile 0.1
 
 namespace eval anotile {
     namespace export place surround rows centroid leaf find_leaf terminal cells cell \
-        wire bus via connect well tap_ring label port
+        wire bus via connect well tap_ring ring label port
 
     variable layers {
         li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5
@@ -484,6 +484,54 @@ proc anotile::tap_ring {kind x1 y1 x2 y2} {
         paint_box viali $a $b $c $d
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# a closed ring of leaves with its lower-left corner on -at: a corner leaf at each
+# corner, across horizontal leaves along the bottom and top, up vertical leaves
+# up each side; everything is checked before the first leaf is placed
+proc anotile::ring {corner horizontal vertical across up args} {
+    set options [dict merge {-at {0 0} -name ring} $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-at -name}} {
+            error "anotile: unknown option '$key' (use -at or -name)"
+        }
+    }
+    foreach {count side} [list $across across $up up] {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "anotile: ring count $side '$count' must be a whole number of at least 1"
+        }
+    }
+    set at [dict get $options -at]
+    if {[llength $at] != 2 || ![string is double -strict [lindex $at 0]] ||
+            ![string is double -strict [lindex $at 1]]} {
+        error "anotile: ring corner '$at' must be two numbers"
+    }
+    set corner_data [leaf $corner]
+    set horizontal_data [leaf $horizontal]
+    set vertical_data [leaf $vertical]
+    if {abs([dict get $horizontal_data height] - [dict get $corner_data height]) > 1e-6} {
+        error "anotile: ring side '$horizontal' is [dict get $horizontal_data height] um high, corner '$corner' is [dict get $corner_data height] um"
+    }
+    if {abs([dict get $vertical_data width] - [dict get $corner_data width]) > 1e-6} {
+        error "anotile: ring side '$vertical' is [dict get $vertical_data width] um wide, corner '$corner' is [dict get $corner_data width] um"
+    }
+
+    lassign $at x0 y0
+    set prefix [dict get $options -name]
+    set side_width [dict get $corner_data width]
+    set side_height [dict get $corner_data height]
+    set x1 [expr {$x0 + $side_width + $across * [dict get $horizontal_data width]}]
+    set y1 [expr {$y0 + $side_height + $up * [dict get $vertical_data height]}]
+    set map [list C $corner H $horizontal V $vertical]
+    set edge C[string repeat H $across]C
+    set column [join [lrepeat $up V] \n]
+    place $edge $map -at [list $x0 $y0] -name ${prefix}_bottom
+    place $edge $map -at [list $x0 $y1] -name ${prefix}_top
+    place $column $map -at [list $x0 [expr {$y0 + $side_height}]] -name ${prefix}_left
+    place $column $map -at [list $x1 [expr {$y0 + $side_height}]] -name ${prefix}_right
+    return [dict create \
+        box [scaled [list $x0 $y0 [expr {$x1 + $side_width}] [expr {$y1 + $side_height}]] 1.0] \
+        inner [scaled [list [expr {$x0 + $side_width}] [expr {$y0 + $side_height}] $x1 $y1] 1.0]]
 }
 
 # labels

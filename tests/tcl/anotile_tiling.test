@@ -206,4 +206,54 @@ test terminal-unknown {an unknown terminal names the leaf and its terminals} -se
     anotile::terminal $array 0 0 X
 } -returnCodes error -result {anotile: leaf cell 'anotile_square' has no terminal 'X' (it has T)}
 
+# ring
+
+test ring-box {outer and inner boxes follow from the counts} -setup {
+    fresh
+} -body {
+    set ring [anotile::ring ring_corner ring_side_h ring_side_v 3 2 -at {1 2}]
+    list [dict get $ring box] [dict get $ring inner]
+} -result {{1.0 2.0 4.82 4.82} {1.41 2.41 4.41 4.41}}
+
+test ring-instances {corners and sides are placed once each, nothing inside} -setup {
+    fresh
+} -body {
+    anotile::ring ring_corner ring_side_h ring_side_v 3 2
+    select top cell
+    set result [list [box values] [llength [instance list children]] \
+        [lsort [cellname list children [cellname list self]]]]
+    select clear
+    lappend result [layers_at 1.9 1.9]
+} -result {{0 0 764 564} 14 {ring_corner ring_side_h ring_side_v} {}}
+
+test ring-count {a count that is not a whole number is refused} -setup {
+    fresh
+} -body {
+    fails_cleanly {anotile::ring ring_corner ring_side_h ring_side_v 3 x}
+} -result {anotile: ring count up 'x' must be a whole number of at least 1}
+
+test ring-empty {a side needs at least one leaf} -setup {
+    fresh
+} -body {
+    fails_cleanly {anotile::ring ring_corner ring_side_h ring_side_v 0 2}
+} -result {anotile: ring count across '0' must be a whole number of at least 1}
+
+test ring-corner-point {a garbled corner is refused} -setup {
+    fresh
+} -body {
+    fails_cleanly {anotile::ring ring_corner ring_side_h ring_side_v 3 2 -at {1 two}}
+} -result {anotile: ring corner '1 two' must be two numbers}
+
+test ring-missing-leaf {a missing leaf names it and places nothing} -setup {
+    fresh
+} -body {
+    fails_cleanly {anotile::ring ring_corner ring_side_h anotile_no_such_leaf 3 2}
+} -result {anotile: leaf cell 'anotile_no_such_leaf' not found (no anotile_no_such_leaf.mag in the search path)}
+
+test ring-side-height {a side of another height than the corner is refused} -setup {
+    fresh
+} -body {
+    fails_cleanly {anotile::ring ring_corner anotile_square ring_side_v 3 2}
+} -result {anotile: ring side 'anotile_square' is 2.0 um high, corner 'ring_corner' is 0.41 um}
+
 cleanupTests
