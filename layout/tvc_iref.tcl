@@ -255,7 +255,7 @@ set res_leaf [anotile::leaf res_array]
 set res [anotile::place R {R res_array} -name res -at [list [expr {$block_left + $keepout}] \
     [expr {[lindex $ring(sink) 1] - $keepout - [dict get $res_leaf height]}]]]
 lassign [dict get $res box] res_left res_bottom res_right res_top
-foreach port {P MID TP F AVSS} {
+foreach port {P MID TP F AVSS SH} {
     lassign [anotile::terminal $res 0 0 $port] layer x1 y1 x2 y2
     set port_y($port) [expr {($y1 + $y2) / 2.0}]
 }
@@ -285,6 +285,14 @@ iref::column FS $x(FS) $port_y(F) $y(share,1) $y(switch,1) $y(mirror,1)
 set avss_y [expr {[lindex $ring(sink) 1] + $width / 2}]
 anotile::via m1 m2 $x(AVSS) $avss_y
 iref::column AVSS $x(AVSS) $port_y(MID) $port_y(AVSS) $avss_y
+
+# the string's shield up to the select row's n-tap ring
+set x(SH) [expr {$x(AVSS) + 1.2}]
+set shield_y [expr {[lindex $ring(select) 1] + $width / 2}]
+anotile::via m1 m2 $x(SH) $shield_y
+iref::run AVDD $port_y(SH) [expr {$res_right - 0.5}] $x(SH)
+iref::run AVDD $shield_y $x(SH)
+iref::column AVDD $x(SH) $port_y(SH) $shield_y
 
 # NA from the copies up to the switch row
 iref::hook NA $y(share,0) [list $share N D] $x(NA)

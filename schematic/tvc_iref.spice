@@ -20,7 +20,7 @@ xmf IU F FS AVSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.6
 xcf AVDD F AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10
 
 * resistors: R2 from S4, R1 from FS, the card tap switched to AVSS
-xres S4 AVSS TP FS AVSS res_array
+xres S4 AVSS TP FS AVSS AVDD res_array
 
 * tcsel inverters
 xi0p T0B TCSEL0 AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
