@@ -14,7 +14,7 @@ set scratch [file join $base anotile_magic_[pid]]
 file mkdir $scratch
 
 # Magic runs one interpreter, so every file is sourced in it
-tcltest::configure -testdir $here -file anotile*.test -tmpdir $scratch -singleproc 1
+tcltest::configure -testdir $here -file {anotile*.test primitives.test} -tmpdir $scratch -singleproc 1
 set failed [tcltest::runAllTests]
 
 file delete -force $scratch
