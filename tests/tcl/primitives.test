@@ -18,12 +18,17 @@ proc flat {cell} {
 # ports of Magic's netlist and its count of devices
 proc extracted {cell} {
     flat $cell
+
+    # Magic writes a new cell's .ext into the first folder of its search path
+    set saved [path search]
+    path search [concat [list [pwd]] $saved]
     extract do local
     extract all
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice -o ${cell}_flat.spice
+    path search $saved
     set channel [open ${cell}_flat.spice]
     set text [read $channel]
     close $channel
