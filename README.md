@@ -163,3 +163,24 @@ signoff/tvc_pvt.toml does.
 | startup.branch_na | current left in the start-up branch 150 us after the ramp |
 | tempco_card.drift_ppm_per_c | the worst drift under the card: setting 2 at 2000 Ohm/sq, and at tt also settings 1 and 3 at 1700 and 2300 Ohm/sq |
 | tempco_card.match_pct | the worst \|IU(27 C) of setting 1, 2 or 3 / IU(27 C) of setting 0 - 1\|, each at the setting's own sheet resistance |
+
+## guard_ring and nwell_shield
+
+The guard ring is a closed p-tap ring 0.41 um wide, with tap, contacts, li and metal1 all
+round. anotile::ring tiles it from the leaves ring_corner, ring_side_h and ring_side_v, so
+its sides come in 1 um steps. The n-well shield is an n-well with a closed n-tap ring inside
+its edge. Both are sized for res_array, whose script saves them before the array itself.
+
+In res_array every resistor and both dummies lie on the shield, and the guard ring stands
+at least 0.13 um outside its n-well. Magic takes a res_xhigh_po's body terminal from the
+n-well under it, so the bodies are on the shield's net, res_array's port SH, which tvc_iref
+ties to AVDD. Neither primitive holds a device, which signoff's lvs does not accept, so
+tests/tcl/primitives.test checks their extracted ports and closed rings instead.
+
+| Port | Direction | Function |
+|---|---|---|
+| AVSS | ground | guard_ring's tap ring, on metal1 |
+
+| Port | Direction | Function |
+|---|---|---|
+| AVDD | supply | nwell_shield's n-tap ring and n-well, on metal1 |
