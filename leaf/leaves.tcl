@@ -445,4 +445,24 @@ strap_fet trim_gate_nfet nfet_01v8_lvt 0.42 4 500 11.2 0
 strap_fet trim_gate_pfet pfet_01v8_lvt 0.42 4 500 11.2 0
 strap_fet trim_switch nfet_01v8_lvt 1 0.35 240 11.2 0
 
+# p-tap ring pieces 0.41 um wide for anotile::ring: a corner with one contact, and
+# 1 um sides with a contact every 0.5 um, so the contacts keep their pitch across joins
+proc ring_piece {name width height cuts} {
+    begin $name
+    rect psubdiff 0 0 $width $height
+    rect locali 0 0 $width $height
+    rect metal1 0 0 $width $height
+    foreach {x y} $cuts {
+        rect psubdiffcont [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    }
+    foreach {x y} $cuts {
+        rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    }
+    finish $name 0 0 $width $height
+}
+
+ring_piece ring_corner 82 82 {41 41}
+ring_piece ring_side_h 200 82 {50 41 150 41}
+ring_piece ring_side_v 82 200 {41 50 41 150}
+
 quit -noprompt
