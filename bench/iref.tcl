@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench ngspice.tcl]
 source [file join $root bench netlist.tcl]
 source [file join $root bench iref_figures.tcl]
+source [file join $root bench iref_deck.tcl]
 
 foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -26,50 +27,49 @@ if {[llength $share] == 0} {
     exit 1
 }
 set follower [lindex $follower 0]
+set follower_drain "v([netlist::node xdut [dict get $follower d]])"
 set follower_gate "v([netlist::node xdut [dict get $follower g]])"
 set follower_source "v([netlist::node xdut [dict get $follower s]])"
+set follower_current "@m.xdut.[dict get $follower path].m[dict get $follower model]\[id\]"
 set share_current [join [lmap device $share {
     string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
 }] " + "]
 
-# setting 0; a wide pfet at L = 0.35 um stands for the mirror input on IU
 set deck [file join $env(SIGNOFF_DIR) iref.spice]
-set out [open $deck w]
-puts $out "* tvc_iref operating point"
-puts $out ".include \"$env(SIGNOFF_HEADER)\""
-puts $out ".include \"$env(SIGNOFF_NETLIST)\""
-puts $out "vdd avdd 0 $vdd"
-puts $out "vtcsel0 tcsel0 0 0"
-puts $out "vtcsel1 tcsel1 0 0"
-puts $out "xin mi mi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35"
-puts $out "viu mi iu 0"
-puts $out "vvbc vbc 0 0.4"
-puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
-puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0 $follower_gate=0.5 $follower_source=0.47"
-puts $out ".end"
-close $out
-
+iref::deck $deck "tvc_iref operating point" $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd \
+    "v(xdut.vn2)=0.58 v(xdut.st)=0 $follower_gate=0.5 $follower_source=0.47"
 set session [ngspice::open]
 ngspice::send $session "source $deck"
 
 proc at_temp {session temp} {
-    global follower_source vdd
+    global follower_source follower_current vdd
     ngspice::send $session "set temp = $temp"
     ngspice::send $session op
-    iref::running [ngspice::value $session "i(viu)"] [ngspice::value $session $follower_source] $vdd
+    iref::running [ngspice::value $session $follower_current] [ngspice::value $session $follower_source] $vdd
 }
 
+# IU and the ptat share at the default trim, IOUT at code 16 of every coarse setting
 set iu {}
 set added {}
+set iout {}
 foreach temp $temps {
+    foreach rtrim {0 1 2 3} {
+        iref::set_inputs $session $vdd rtrim $rtrim
+        at_temp $session $temp
+        dict set iout $rtrim $temp [ngspice::value $session "i(vout)"]
+    }
+    iref::set_inputs $session $vdd rtrim 1
     at_temp $session $temp
-    dict set iu $temp [ngspice::value $session "i(viu)"]
+    dict set iu $temp [ngspice::value $session $follower_current]
     dict set added $temp [ngspice::value $session $share_current]
 }
 
 at_temp $session $corner_temp
-set corner_iu [ngspice::value $session "i(viu)"]
-set follower_vds [expr {[ngspice::value $session "v(iu)"] - [ngspice::value $session $follower_source]}]
+set corner_iu [ngspice::value $session $follower_current]
+set corner_iout [ngspice::value $session "i(vout)"]
+set follower_vds [expr {[ngspice::value $session $follower_drain] - [ngspice::value $session $follower_source]}]
+iref::set_inputs $session $vdd rtrim 3
+at_temp $session $corner_temp
 set supply [expr {-[ngspice::value $session "i(vdd)"]}]
 set sink_high [expr {-[ngspice::value $session "i(vvbc)"]}]
 ngspice::send $session "alter vvbc dc = 0.12"
@@ -82,8 +82,16 @@ set resistor {}
 foreach temp $temps {
     dict set resistor $temp [expr {[dict get $iu $temp] - [dict get $added $temp]}]
 }
+set drifts {}
+foreach rtrim {0 1 2 3} {
+    set drift [iref::drift [dict get $iout $rtrim]]
+    lappend drifts $drift
+    puts [format "drift_r%d_ppm_per_c = %.6g" $rtrim $drift]
+}
 puts [format "iu_ua = %.6g" [expr {$corner_iu * 1e6}]]
+puts [format "iout_ua = %.6g" [expr {$corner_iout * 1e6}]]
 puts [format "drift_ppm_per_c = %.6g" [iref::drift $iu]]
+puts [format "iout_drift_ppm_per_c = %.6g" [iref::greatest $drifts]]
 puts [format "drift_0c_ppm_per_c = %.6g" [iref::segment $iu 0]]
 puts [format "drift_50c_ppm_per_c = %.6g" [iref::segment $iu 50]]
 puts [format "share_ptat = %.6g" [expr {[dict get $added 27] / [dict get $iu 27]}]]

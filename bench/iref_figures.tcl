@@ -115,3 +115,65 @@ proc iref::running {iu source vdd} {
         error "iref: not the running state (IU $iu A, follower source $source V)"
     }
 }
+
+# logic levels of a binary code, least significant bit first
+proc iref::levels {value bits vdd} {
+    number $vdd
+    if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $bits)} {
+        error "iref: '$value' is not a $bits-bit code"
+    }
+    set result {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend result [expr {(($value >> $bit) & 1) * $vdd}]
+    }
+    return $result
+}
+
+# smallest step between consecutive codes, in units of the mean step over the sweep
+proc iref::least_step {currents} {
+    if {[llength $currents] < 2} {
+        error "iref: a step needs two codes, [llength $currents] given"
+    }
+    foreach current $currents {
+        number $current
+    }
+    set mean [expr {([lindex $currents end] - [lindex $currents 0]) / ([llength $currents] - 1)}]
+    if {$mean <= 0} {
+        error "iref: the sweep does not rise (mean step $mean)"
+    }
+    set steps {}
+    for {set code 1} {$code < [llength $currents]} {incr code} {
+        lappend steps [expr {([lindex $currents $code] - [lindex $currents [expr {$code - 1}]]) / $mean}]
+    }
+    return [tcl::mathfunc::min {*}$steps]
+}
+
+# worst |current / current of the reference setting / design ratio - 1| over the other settings, percent
+proc iref::coarse_error {currents ratios reference} {
+    if {![dict exists $currents $reference]} {
+        error "iref: no current at the reference setting $reference"
+    }
+    set base [number [dict get $currents $reference]]
+    if {$base <= 0} {
+        error "iref: the current at the reference setting is not positive ($base)"
+    }
+    set errors {}
+    dict for {setting ratio} $ratios {
+        if {![dict exists $currents $setting]} {
+            error "iref: no current at setting $setting"
+        }
+        number $ratio
+        set current [number [dict get $currents $setting]]
+        lappend errors [expr {abs($current / $base / $ratio - 1) * 100}]
+    }
+    return [greatest $errors]
+}
+
+proc iref::span {top bottom} {
+    number $top
+    number $bottom
+    if {$bottom <= 0} {
+        error "iref: the lowest current is not positive ($bottom)"
+    }
+    return [expr {$top / $bottom}]
+}

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench ngspice.tcl]
 source [file join $root bench netlist.tcl]
 source [file join $root bench iref_figures.tcl]
+source [file join $root bench iref_deck.tcl]
 
 foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -33,6 +34,7 @@ if {[llength $follower] != 1} {
 set follower [lindex $follower 0]
 set follower_gate "v([netlist::node xdut [dict get $follower g]])"
 set follower_source "v([netlist::node xdut [dict get $follower s]])"
+set follower_current "@m.xdut.[dict get $follower path].m[dict get $follower model]\[id\]"
 set currents [lmap device $branch {
     string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
 }]
@@ -43,36 +45,25 @@ foreach ramp $ramps {
     set top [expr {$delay + $ramp}]
     set end [expr {$top + $window}]
     set deck [file join $env(SIGNOFF_DIR) startup_$ramp.spice]
-    set out [open $deck w]
-    puts $out "* tvc_iref start-up, AVDD ramped in $ramp us"
-    puts $out ".include \"$env(SIGNOFF_HEADER)\""
-    puts $out ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $out "vdd avdd 0 dc $vdd pwl(0 0 ${delay}u 0 ${top}u $vdd)"
-    puts $out "vtcsel0 tcsel0 0 0"
-    puts $out "vtcsel1 tcsel1 0 0"
-    puts $out "xin mi mi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35"
-    puts $out "viu mi iu 0"
-    puts $out "vvbc vbc 0 0.4"
-    puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
-    puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0 $follower_gate=0.5 $follower_source=0.47"
-    puts $out ".end"
-    close $out
+    iref::deck $deck "tvc_iref start-up, AVDD ramped in $ramp us" $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        $vdd "v(xdut.vn2)=0.58 v(xdut.st)=0 $follower_gate=0.5 $follower_source=0.47" \
+        "dc $vdd pwl(0 0 ${delay}u 0 ${top}u $vdd)"
 
     set session [ngspice::open]
     ngspice::send $session "source $deck"
 
     # the operating point at the full supply, from the working state
     ngspice::send $session op
-    set final [ngspice::value $session "i(viu)"]
-    iref::running $final [ngspice::value $session $follower_source] $vdd
+    set final [ngspice::value $session "i(vout)"]
+    iref::running [ngspice::value $session $follower_current] [ngspice::value $session $follower_source] $vdd
 
-    ngspice::send $session "save i(viu) [join $currents]"
+    ngspice::send $session "save i(vout) [join $currents]"
     ngspice::send $session "tran 0.2u ${end}u 0 0.2u uic"
     set times {}
     set values {}
     for {set time $delay} {$time <= $end + 1e-9} {set time [expr {$time + $sample}]} {
         lappend times $time
-        lappend values [ngspice::measure [ngspice::send $session "meas tran sample find i(viu) at=${time}u"] sample]
+        lappend values [ngspice::measure [ngspice::send $session "meas tran sample find i(vout) at=${time}u"] sample]
     }
     set leak 0
     foreach current $currents {

@@ -3,6 +3,7 @@ source [file join $root bench ngspice.tcl]
 source [file join $root bench netlist.tcl]
 source [file join $root bench iref_figures.tcl]
 source [file join $root bench card.tcl]
+source [file join $root bench iref_deck.tcl]
 
 foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_PROCESS} {
     if {![info exists env($name)]} {
@@ -40,40 +41,29 @@ if {[llength $copies] == 0} {
 set follower [lindex $follower 0]
 set gate [netlist::node xdut [dict get $follower g]]
 set source [netlist::node xdut [dict get $follower s]]
+set follower_current "@m.xdut.[dict get $follower path].m[dict get $follower model]\[id\]"
 set copy_current [join [lmap device $copies {
     string cat "@m.xdut.[dict get $device path].m[dict get $device model]\[id\]"
 }] " + "]
 
 proc deck {path header sheet temp} {
     global env gate source
-    set out [open $path w]
-    puts $out "* tvc_iref under the card's coefficient at $sheet Ohm/sq and $temp C"
-    puts $out ".include \"$header\""
-    puts $out ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $out "vdd avdd 0 $env(SIGNOFF_VDD)"
-    puts $out "vtcsel0 tcsel0 0 0"
-    puts $out "vtcsel1 tcsel1 0 0"
-    puts $out "xin mi mi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35"
-    puts $out "viu mi iu 0"
-    puts $out "vvbc vbc 0 0.4"
-    puts $out "xdut avdd 0 tcsel0 tcsel1 iu vbc tvc_iref"
-    puts $out ".nodeset v(xdut.vn2)=0.58 v(xdut.st)=0 v($gate)=0.5 v($source)=0.47"
-    puts $out ".end"
-    close $out
+    iref::deck $path "tvc_iref under the card's coefficient at $sheet Ohm/sq and $temp C" $header \
+        $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) "v(xdut.vn2)=0.58 v(xdut.st)=0 v($gate)=0.5 v($source)=0.47"
 }
 
 # IU and the copies' current at one setting, from a running operating point
-proc point {session setting} {
-    global vdd source copy_current
-    ngspice::send $session "alter vtcsel0 dc = [expr {($setting & 1) * $vdd}]"
-    ngspice::send $session "alter vtcsel1 dc = [expr {($setting >> 1) * $vdd}]"
+proc point {session setting {rtrim 1}} {
+    global vdd source copy_current follower_current
+    iref::set_inputs $session $vdd tcsel $setting rtrim $rtrim
     ngspice::send $session op
-    set iu [ngspice::value $session "i(viu)"]
+    set iu [ngspice::value $session $follower_current]
     iref::running $iu [ngspice::value $session "v($source)"] $vdd
-    return [list $iu [ngspice::value $session $copy_current]]
+    return [list $iu [ngspice::value $session $copy_current] [ngspice::value $session "i(vout)"]]
 }
 
 set session [ngspice::open]
+set iout {}
 set iu {}
 set copy {}
 set reference {}
@@ -89,6 +79,11 @@ foreach {setting sheet} $sheets {
         lassign [point $session $setting] current share
         dict set iu $setting $temp $current
         dict set copy $setting $temp $share
+        if {$setting in $drifted} {
+            foreach rtrim {0 1 2 3} {
+                dict set iout $setting $rtrim $temp [lindex [point $session $setting $rtrim] 2]
+            }
+        }
         if {$temp == 27} {
             dict set reference $setting [lindex [point $session 0] 0]
         }
@@ -102,6 +97,12 @@ foreach setting $drifted {
     set drift [iref::drift [dict get $iu $setting]]
     lappend drifts $drift
     puts [format "drift_s%d_ppm_per_c = %.6g" $setting $drift]
+}
+set coarse {}
+foreach setting $drifted {
+    foreach rtrim {0 1 2 3} {
+        lappend coarse [iref::drift [dict get $iout $setting $rtrim]]
+    }
 }
 set matches {}
 foreach {setting sheet} $sheets {
@@ -121,3 +122,4 @@ puts [format "tc_copy_branch_ppm_per_c = %.6g" [iref::segment [dict get $copy 2]
 puts [format "drift_s2_0c_ppm_per_c = %.6g" [iref::segment [dict get $iu 2] 0]]
 puts [format "drift_ppm_per_c = %.6g" [iref::greatest $drifts]]
 puts [format "match_pct = %.6g" [iref::greatest $matches]]
+puts [format "iout_drift_ppm_per_c = %.6g" [iref::greatest $coarse]]

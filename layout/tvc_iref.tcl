@@ -301,7 +301,7 @@ iref::column NA $x(NA) $y(share,0) $y(switch,1)
 # coarse mirror in one row over the caps and gate switches on a shared ring side:
 # I input units, A output units on VCO, B, C and E the groups on VG1, VG2 and VG3,
 # F the feed and R the replica
-set order [anotile::centroid {I 39 A 10 B 3 C 3 E 3 F 1 R 1}]
+set order [anotile::centroid {I 40 A 10 B 3 C 3 E 3 F 1 R 1}]
 set coarse [anotile::place D${order}D {
     D coarse_dummy I coarse_in A coarse_out B coarse_out C coarse_out E coarse_out
     F coarse_out R coarse_replica

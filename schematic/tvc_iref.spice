@@ -74,7 +74,7 @@ xcs AVDD ST AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xs2 ST VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 xs3 VP2 ST AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 
-* coarse mirror input on IU: 39 self-cascoded units, each 0.5/0.35 under a 4/0.35
+* coarse mirror input on IU: 40 self-cascoded units, each 0.5/0.35 under a 4/0.35
 xin1a IA1 IU AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
 xin1b IU IU IA1 AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 xin2a IA2 IU AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
@@ -153,6 +153,8 @@ xin38a IA38 IU AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
 xin38b IU IU IA38 AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 xin39a IA39 IU AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
 xin39b IU IU IA39 AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+xin40a IA40 IU AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+xin40b IU IU IA40 AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 
 * coarse mirror output: the same units under a 4/1 outer cascode each, in four groups of
 * 10, 3, 3 and 3 into VNB; each group is switched at its outer cascode gate

@@ -144,3 +144,65 @@ test iref-running-4 {a garbled voltage fails} -body {
 } -returnCodes error -result {iref: '-' is not a number}
 
 cleanupTests
+
+# trim codes
+
+test iref-levels-1 {bits least significant first} -body {
+    list [iref::levels 1 2 1.2] [iref::levels 16 5 1.2]
+} -result {{1.2 0.0} {0.0 0.0 0.0 0.0 1.2}}
+
+test iref-levels-2 {a code out of range or garbled fails} -body {
+    list [catch {iref::levels 32 5 1.2}] [catch {iref::levels -1 5 1.2}] [catch {iref::levels 1.5 5 1.2}] \
+        [catch {iref::levels x 2 1.2}]
+} -result {1 1 1 1}
+
+proc sweep {changed step} {
+    set currents {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend currents [expr {100.0 + $code}]
+    }
+    for {set code $changed} {$code < 32} {incr code} {
+        lset currents $code [expr {[lindex $currents $code] - (1 - $step)}]
+    }
+    return $currents
+}
+
+test iref-step-1 {a straight sweep steps by one mean step} -body {
+    format %.3f [iref::least_step [sweep 0 1]]
+} -result 1.000
+
+test iref-step-2 {just past the half-step limit, at the msb and at the lsb} -body {
+    list [expr {[iref::least_step [sweep 16 0.49]] < 0.5}] [expr {[iref::least_step [sweep 1 0.49]] < 0.5}] \
+        [expr {[iref::least_step [sweep 16 0.52]] < 0.5}]
+} -result {1 1 0}
+
+test iref-step-3 {a falling step is negative} -body {
+    expr {[iref::least_step [sweep 16 -7]] < 0}
+} -result 1
+
+test iref-step-4 {a single code, a flat sweep or a garbled current fails} -body {
+    list [catch {iref::least_step {1.0}}] [catch {iref::least_step {1.0 1.0}}] [catch {iref::least_step {1.0 nan 2.0}}]
+} -result {1 1 1}
+
+# coarse settings
+
+test iref-coarse-1 {the worst setting in either order} -body {
+    list [format %.2f [iref::coarse_error {0 0.77 1 1.0 2 1.2 3 1.47} {0 0.77 2 1.21 3 1.47} 1]] \
+        [format %.2f [iref::coarse_error {0 0.77 1 1.0 2 1.21 3 1.5} {0 0.77 2 1.21 3 1.47} 1]]
+} -result {0.83 2.04}
+
+test iref-coarse-2 {just past 1 %} -body {
+    list [expr {[iref::coarse_error {0 0.7778 1 1.0} {0 0.77} 1] > 1}] \
+        [expr {[iref::coarse_error {0 0.7620 1 1.0} {0 0.77} 1] > 1}] \
+        [expr {[iref::coarse_error {0 0.7770 1 1.0} {0 0.77} 1] > 1}]
+} -result {1 1 0}
+
+test iref-coarse-3 {a missing setting or reference fails} -body {
+    list [catch {iref::coarse_error {1 1.0} {0 0.77} 1}] [catch {iref::coarse_error {0 0.77} {0 0.77} 1}] \
+        [catch {iref::coarse_error {0 0.77 1 0} {0 0.77} 1}]
+} -result {1 1 1}
+
+test iref-span-1 {span and its limit} -body {
+    list [format %.3f [iref::span 2.76 1.0]] [expr {[iref::span 2.759 1.0] < 2.76}] [catch {iref::span 1.0 0}] \
+        [catch {iref::span x 1.0}]
+} -result {2.760 1 1 1}
