@@ -13,8 +13,7 @@ xfs AVDD AVSS DS START RNS AVDD S SB logic_dff
 xfp AVDD AVSS AVDD STOP RNP DAB P PB logic_dff
 
 * ramp switch and clamp delays
-xpd1 AVDD AVSS PB PD logic_inv
-xpd2 AVDD AVSS PB PD logic_inv
+xpd AVDD AVSS PB PD logic_inv
 xph1 AVDD AVSS PD PH1 logic_inv
 xph2 AVDD AVSS PH1 PH logic_inv
 
