@@ -792,3 +792,64 @@ recombination of simulated branch currents, not a simulated redesign.
        copy, and R2 and R1 lie along one string.
      - holds with a condition
      - Open for the layout of issue 11.
+
+Control logic
+~~~~~~~~~~~~~
+
+tvc_logic follows the plan's two flops and decode (H7), with three departures.
+
+Every pfet of the logic is 1 um long, not 0.35 um. A pfet_01v8_lvt of L = 0.35 um leaks
+about 100 nA for each um of width at ff_1v3_50c (2.2 nA at tt), and L = 0.5 um still 13 nA,
+while L = 1 um leaks about 1 nA. The block has about 90 um of pfet width, so with short
+pfets the static current would exceed the 0.1 uA of logic_current several times over at
+ff_1v3_50c. The nfets leak a few pA for each um and stay at 0.35 um.
+
+A power-up latch (logic_arm) leaves the channel disarmed after power-up: while its output DA
+is high it holds P set and S clear. Its pull-up on DA is strong and the one on its
+complement weak, which sets the state on a slow supply ramp, and a 50 fF MIM capacitor from
+DA to AVDD and one from the complement to AVSS set it on a fast one. Without the capacitors
+the latch came up the wrong way on a 1 us ramp at all three CI corners. RST clears it, and
+it stays clear until the supply is next switched on.
+
+RST clears S at once and P three inverters later, because RST changes both bits: if P
+cleared first, a holding channel would pass through the ramping state for the length of
+the skew. The ramp switch turns off one inverter after the dump switch turns on, not 1 ns,
+and the clamp two inverters after that; HOLDB is the clamp's nand and HOLD its inverse, so
+HOLDB falls first (C4).
+
+The figures below are from `signoff sim signoff/tvc.toml logic --schematic` at each corner,
+with 40 fF on RESET, GDUMP and GRAMP.
+
+.. list-table:: Logic bench on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Sequences off the table
+     - Overlap (ns)
+     - Skew (ns)
+     - Skew drift (ps/C)
+     - Static current (uA)
+   * - tt
+     - 0
+     - 0.42
+     - -0.36
+     - 0.16
+     - 0.0022
+   * - ss_1v1_0c
+     - 0
+     - 0.62
+     - -0.49
+     - 0.16
+     - 0.0015
+   * - ff_1v3_50c
+     - 0
+     - 0.34
+     - -0.26
+     - 0.06
+     - 0.027
+
+At START, RESET falls 0.65 ns, 0.90 ns and 0.49 ns after GDUMP rises (reset_lag_ns of the
+same runs at tt, ss_1v1_0c and ff_1v3_50c), since RESET is taken through the S flop's output
+inverter. Both come from the S flop through three-inverter drivers of the
+same size into the same load (H4). The skew moves the conversion's offset by half its size,
+and its change from 0 C to 50 C is part of the offset drift.

@@ -5,12 +5,13 @@ primitives, and a time-to-voltage converter (TVC) channel on SKY130 at 1.2 V bui
 those primitives. The channel converts the time between a start edge and a stop edge into a
 held voltage with a slope of 1.2 mV/ns over a 500 ns range.
 
-Three blocks are built so far. The ramp core, tvc_ramp, holds the cascoded source array
+Four blocks are built so far. The ramp core, tvc_ramp, holds the cascoded source array
 (cc_mirror), the steering pair, the ramp and dump cascodes, the reset switch, the hold clamp
 and the 3.1 pF unit-capacitor array (cap_array). The core of the current reference,
 tvc_iref, holds the PTAT loop, the sensing device and its native follower, the resistor
 string (res_array), the TCSEL switches, the start-up and the cascode bias sink. The channel
-buffer, tvc_ota, is a two-stage OTA on an interdigitated PFET input pair (ipair). Every other
+buffer, tvc_ota, is a two-stage OTA on an interdigitated PFET input pair (ipair). The control
+logic, tvc_logic, is a row of the project's own inverters, gates and flops. Every other
 block of the channel is on the pending list.
 
 ## Set-up
@@ -119,6 +120,56 @@ output.
 | ota.current_ua | largest AVDD current over the transfer sweep, IBIAS included |
 | ota.sink_shift_mv | change of the follower error at 0.10 V when 3.72 uA is pushed into OUT |
 | buffered_ramp.inl_ns, buffered_ramp.dnl | INL and DNL of the buffered output, fitted as the ramp bench fits the array |
+
+## tvc_logic
+
+Two flops hold the state. S is clocked by START and takes not P, or keeps itself once set, so
+a START edge sets S only while P is clear. P is clocked by STOP and takes AVDD. RST clears S
+at once and P three inverters later, so a RST from the holding state never passes through
+the ramping state. The outputs are decoded from S and P as the control table gives them:
+RESET is not S, GDUMP is S and not P, GRAMP, HOLD and not HOLDB are S and P. GRAMP's nand
+sees P one inverter later than GDUMP's, which gives the make-before-break overlap at STOP,
+and HOLD's nand two inverters later again. HOLDB is the nand's output and HOLD its
+inverse, so HOLDB falls first. RESET, GDUMP and GRAMP are each driven by three inverters in
+parallel. A power-up latch (logic_arm) comes up with DA high, which holds P set and S clear,
+so the channel is disarmed until RST clears it.
+
+Every pfet in the logic is 1 um long. At ff_1v3_50c a pfet_01v8_lvt of L = 0.35 um leaks
+about 100 nA for each um of width and one of L = 1 um about 1 nA, against a static budget of
+0.1 uA for the whole block. The nfets are 1 um by 0.35 um.
+
+| Port | Direction | Function |
+|---|---|---|
+| AVDD | supply | 1.1 V to 1.3 V |
+| AVSS | ground | substrate |
+| START | input | a rising edge starts the ramp while the channel is armed |
+| STOP | input | a rising edge stops the ramp and disarms the channel |
+| RST | input | high clears both flops and arms the channel |
+| RESET | output | reset switch, high while S is clear |
+| GDUMP | output | dump switch gate, high (off) while ramping |
+| GRAMP | output | ramp switch gate, high (off) while holding |
+| HOLD, HOLDB | output | hold clamp, on while holding |
+
+| Cell | Contents |
+|---|---|
+| logic_inv | inverter |
+| logic_nand2, logic_nor2 | two-input nand and nor |
+| logic_dff | rising-edge flop, transmission-gate master and slave, clear and set active low |
+| logic_arm | power-up latch with two MIM capacitors, cleared by RST |
+
+The logic bench (bench/logic.tcl) ramps AVDD from 0 V in 1 us with RST low and runs a fixed
+list of sequences, with 40 fF on RESET, GDUMP and GRAMP and 10 fF on HOLD and HOLDB. It
+samples the outputs at least 50 ns after each edge and compares them with the table, which
+bench/logic_table.tcl models. A conversion alone is then run at 0 C and at 50 C.
+
+| Figure | Meaning |
+|---|---|
+| logic.sequences_failed | sequences of the list in which any sampled output is off the table (above 90 % or below 10 % of the supply as the table wants) |
+| logic.overlap_ns | GRAMP rising minus GDUMP falling at STOP, through half the supply |
+| logic.skew_ns | START-to-GDUMP delay minus STOP-to-GDUMP delay |
+| logic.skew_drift_ps_per_c | change of that skew from 0 C to 50 C |
+| logic.reset_lag_ns | RESET falling minus GDUMP rising at START |
+| logic.current_ua | largest AVDD current averaged over the 30 ns before each sample |
 
 ## tvc_iref
 
