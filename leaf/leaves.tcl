@@ -299,4 +299,409 @@ terminal A metal1 -59 1489 59 1910
 terminal B metal1 -59 -1910 59 -1489
 finish zero_res -120 -1976 120 1976
 
+# logic cells, all 7.2 um high: the AVSS rail and its tap along the bottom, AVDD
+# and its tap along the top, nfets in a bottom row and pfets in a top row, and li
+# tracks between the rows. Gates reach the tracks on poly strips and drains on m1
+# spurs. Every terminal is an m2 strip over the whole height, so a track of the
+# level above reaches it anywhere and a via ties it to either rail
+namespace eval logic {
+    variable height 7.2
+    variable pitch 1.85
+    variable rail 0.41
+    variable nfet_bottom 0.7
+    variable pfet_top 6.5
+    variable well_bottom 2.6
+    variable track_base 2.0
+    variable track_pitch 0.34
+    variable tracks 9
+    variable count 0
+    variable width 0
+}
+
+proc logic::units {microns} {
+    return [expr {round($microns * 200)}]
+}
+
+proc logic::rect {layer x1 y1 x2 y2} {
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    paint $layer
+}
+
+proc logic::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a kit device drawn in a cell of its own and flattened into the leaf, centred on x y
+proc logic::place {name kind parameters x y} {
+    variable count
+    set device logic_device[incr count]
+    load $device -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
+    load $name -silent
+    box values [units $x] [units $y] [units $x] [units $y]
+    getcell $device child 0 0
+    identify $device
+    flatten -doinplace $device
+    cellname delete $device
+}
+
+proc logic::fet {name kind width length x y} {
+    place $name $kind [list w $width l $length nf 1 guard 0 topc 0 botc 0] $x $y
+}
+
+proc logic::track {index} {
+    variable track_base
+    variable track_pitch
+    return [expr {$track_base + $track_pitch * $index}]
+}
+
+proc logic::near {contacts net x distance} {
+    foreach {other at} $contacts {
+        if {$other eq $net && abs($at - $x) < $distance} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# columns are dicts: gate (or ngate and pgate for a transmission gate, whose nfet
+# sits shift um aside), n and p as {left right width}; a column without an nfet
+# holds a second pfet finger. Facing strips of one net in neighbouring columns are
+# joined in their row. Options: -columns (centres), -width, -pads {net x} and
+# -stacks {net x}, li up to m4 for a capacitor's top plate
+proc logic::cell {name columns args} {
+    variable height
+    variable pitch
+    variable rail
+    variable nfet_bottom
+    variable pfet_top
+    variable well_bottom
+    variable tracks
+    variable width
+
+    set options [dict merge {-columns {} -width {} -pads {} -stacks {}} $args]
+    set centres [dict get $options -columns]
+    if {$centres eq ""} {
+        for {set index 0} {$index < [llength $columns]} {incr index} {
+            lappend centres [expr {$pitch * ($index + 0.5)}]
+        }
+    }
+    set width [dict get $options -width]
+    if {$width eq ""} {
+        set width [expr {[lindex $centres end] + $pitch / 2}]
+    }
+
+    begin $name
+    select top cell
+    erase labels
+
+    # devices, their strips and gates; a strip is {row column net x edge width side}
+    set n_length 0.35
+    set p_length 1.0
+    set n_half [expr {$n_length / 2}]
+    set p_half [expr {$p_length / 2}]
+    set strips {}
+    set gates {}
+    set limits {}
+    set index 0
+    foreach column $columns centre $centres {
+        set shift [expr {[dict exists $column shift] ? [dict get $column shift] : 0.0}]
+        lassign [dict get $column n] n_left n_right n_width
+        lassign [dict get $column p] p_left p_right p_width
+        set n_x [expr {$centre + $shift}]
+        set n_top [expr {$nfet_bottom + ($n_width eq "" ? 0 : $n_width)}]
+        set p_bottom [expr {$pfet_top - $p_width}]
+        if {$n_width ne ""} {
+            fet $name nfet_01v8_lvt $n_width $n_length $n_x [expr {$nfet_bottom + $n_width / 2.0}]
+            foreach net [list $n_left $n_right] side {left right} sign {-1 1} {
+                lappend strips [list n $index $net [expr {$n_x + $sign * ($n_half + 0.145)}] \
+                    $n_top $n_width $side]
+            }
+        }
+        fet $name pfet_01v8_lvt $p_width $p_length $centre [expr {$pfet_top - $p_width / 2.0}]
+        foreach net [list $p_left $p_right] side {left right} sign {-1 1} {
+            lappend strips [list p $index $net [expr {$centre + $sign * ($p_half + 0.145)}] \
+                $p_bottom $p_width $side]
+        }
+
+        # a track clears the devices' li by 0.17 um
+        lappend limits [list [expr {$centre - $pitch / 2}] [expr {$centre + $pitch / 2}] \
+            [expr {$n_top + 0.275}] [expr {$p_bottom - 0.275}]]
+
+        # a gate is {net x} on a shared strip, or {net x row left right edge}
+        if {[dict exists $column gate] && $n_width eq ""} {
+            lappend gates [list [dict get $column gate] $centre p [expr {$centre - $n_half}] \
+                [expr {$centre + $n_half}] $p_bottom]
+        } elseif {[dict exists $column gate]} {
+            rect poly [expr {$n_x - $n_half}] $n_top [expr {$n_x + $n_half}] $p_bottom
+            lappend gates [list [dict get $column gate] $n_x]
+        } else {
+            # the pfet's strip beside the nfet's, 0.21 um clear of it
+            if {$shift < 0} {
+                set p_strip [list [expr {$n_x + $n_half + 0.21}] [expr {$centre + $p_half}]]
+            } else {
+                set p_strip [list [expr {$centre - $p_half}] [expr {$n_x - $n_half - 0.21}]]
+            }
+            lappend gates [list [dict get $column ngate] $n_x n \
+                [expr {$n_x - $n_half}] [expr {$n_x + $n_half}] $n_top] \
+                [list [dict get $column pgate] [expr {([lindex $p_strip 0] + [lindex $p_strip 1]) / 2}] \
+                p {*}$p_strip $p_bottom]
+        }
+        incr index
+    }
+
+    # facing strips joined; the right one of a pair carries the spur
+    set joined {}
+    foreach strip $strips {
+        lassign $strip row column net x edge size side
+        if {$net in {AVDD AVSS} || $side ne "right"} {
+            continue
+        }
+        foreach other $strips {
+            lassign $other other_row other_column other_net other_x other_edge other_size other_side
+            if {$other_row ne $row || $other_column != $column + 1 || $other_net ne $net
+                    || $other_side ne "left"} {
+                continue
+            }
+            set bridge [expr {min($size, $other_size)}]
+            if {$row eq "n"} {
+                rect metal1 [expr {$x - 0.115}] $nfet_bottom [expr {$other_x + 0.115}] \
+                    [expr {$nfet_bottom + $bridge}]
+            } else {
+                rect metal1 [expr {$x - 0.115}] [expr {$pfet_top - $bridge}] [expr {$other_x + 0.115}] \
+                    $pfet_top
+            }
+            lappend joined [list $row $column $x]
+        }
+    }
+
+    # accesses of each net
+    set access {}
+    foreach strip $strips {
+        lassign $strip row column net x
+        if {$net ni {AVDD AVSS} && [list $row $column $x] ni $joined} {
+            dict lappend access $net $x
+        }
+    }
+    foreach gate $gates {
+        dict lappend access [lindex $gate 0] [lindex $gate 1]
+    }
+    foreach {net x} [concat [dict get $options -pads] [dict get $options -stacks]] {
+        dict lappend access $net $x
+    }
+
+    # a track for every net with two accesses or more, lowest free first in
+    # order of the left ends, between the rows of every column it crosses
+    set spans {}
+    dict for {net xs} $access {
+        if {[llength $xs] > 1} {
+            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        }
+    }
+    set taken {}
+    set assigned {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set floor 0.0
+        set ceiling $height
+        foreach limit $limits {
+            lassign $limit left right bottom top
+            if {$low < $right && $high > $left} {
+                set floor [expr {max($floor, $bottom)}]
+                set ceiling [expr {min($ceiling, $top)}]
+            }
+        }
+        set found ""
+        for {set index 0} {$index < $tracks && $found eq ""} {incr index} {
+            set y [track $index]
+            if {$y < $floor - 1e-6 || $y > $ceiling + 1e-6} {
+                continue
+            }
+            set found $index
+            foreach {other other_index other_low other_high} $taken {
+                if {$other_index == $index && $low < $other_high + 0.17 && $high > $other_low - 0.17} {
+                    set found ""
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "$name: no track for $net ($low to $high, between $floor and $ceiling)"
+        }
+        lappend taken $net $found $low $high
+        dict set assigned $net $found
+        rect locali $low [expr {[track $found] - 0.085}] $high [expr {[track $found] + 0.085}]
+    }
+
+    # spurs to the tracks and to the rails
+    set contacts {}
+    foreach strip $strips {
+        lassign $strip row column net x edge
+        if {$net in {AVDD AVSS}} {
+            if {$row eq "n"} {
+                rect metal1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] [expr {$nfet_bottom + 0.05}]
+            } else {
+                rect metal1 [expr {$x - 0.115}] [expr {$pfet_top - 0.05}] [expr {$x + 0.115}] \
+                    [expr {$height - 0.2}]
+            }
+            continue
+        }
+        if {![dict exists $assigned $net] || [list $row $column $x] in $joined} {
+            continue
+        }
+        set y [track [dict get $assigned $net]]
+        if {$row eq "n"} {
+            rect metal1 [expr {$x - 0.115}] [expr {$edge - 0.05}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+        } else {
+            # 0.055 um outward, clear of an nfet spur on the same side
+            set x [expr {$x + ($x > [lindex $centres $column] ? 0.055 : -0.055)}]
+            rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$edge + 0.05}]
+        }
+        if {![near $contacts $net $x 0.36]} {
+            square viali $x $y 0.17
+            lappend contacts $net $x
+        }
+    }
+
+    # gate strips and their contacts
+    foreach gate $gates {
+        lassign $gate net x row left right edge
+        set y [track [dict get $assigned $net]]
+        if {$row eq "n"} {
+            rect poly $left $edge $right [expr {$y + 0.165}]
+        } elseif {$row eq "p"} {
+            rect poly $left [expr {$y - 0.165}] $right $edge
+        }
+        square polycont $x $y 0.17
+    }
+
+    # terminals, each an m2 strip over the whole height
+    dict for {net x} [dict get $options -pads] {
+        set y [track [dict get $assigned $net]]
+        if {![near $contacts $net $x 0.275]} {
+            square viali $x $y 0.17
+        }
+        square metal1 $x $y 0.32
+        square via1 $x $y 0.26
+        rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $height
+        label $net c metal2
+    }
+    foreach {net x} [dict get $options -stacks] {
+        set y [track [dict get $assigned $net]]
+        foreach {layer size} {viali 0.17 metal1 0.32 via1 0.26 metal2 0.37 via2 0.28 metal3 0.5
+                via3 0.32 metal4 0.5} {
+            square $layer $x $y $size
+        }
+    }
+
+    # rails, taps and the well
+    set inset [expr {($rail - 0.17) / 2}]
+    foreach {tap contact bottom net} [list psubdiff psubdiffcont 0 AVSS nsubdiff nsubdiffcont \
+            [expr {$height - $rail}] AVDD] {
+        set top [expr {$bottom + $rail}]
+        foreach layer [list $tap locali metal1] {
+            rect $layer 0 $bottom $width $top
+        }
+        label $net c metal1
+        foreach layer [list $contact viali] {
+            rect $layer $inset [expr {$bottom + $inset}] [expr {$width - $inset}] [expr {$top - $inset}]
+        }
+    }
+    rect nwell -0.18 $well_bottom [expr {$width + 0.18}] [expr {$height + 0.18}]
+    return $assigned
+}
+
+proc logic::end {name} {
+    variable width
+    variable height
+    finish $name 0 0 [units $width] [units $height]
+}
+
+logic::cell logic_inv {
+    {gate A n {AVSS Y 1} p {AVDD Y 1.5}}
+} -pads {A 0.525 Y 1.4}
+logic::end logic_inv
+
+logic::cell logic_nand2 {
+    {gate B n {AVSS X 1} p {AVDD Y 1.5}}
+    {gate A n {X Y 1} p {Y AVDD 1.5}}
+} -pads {B 0.525 A 2.55 Y 3.35}
+logic::end logic_nand2
+
+logic::cell logic_nor2 {
+    {gate A n {AVSS Y 1} p {AVDD X 1.5}}
+    {gate B n {Y AVSS 1} p {X Y 1.5}}
+} -pads {A 0.525 B 1.675 Y 3.25}
+logic::end logic_nor2
+
+logic::cell logic_dff {
+    {gate CLK n {AVSS CB 1} p {AVDD CB 1.5}}
+    {gate CLK n {} p {CB AVDD 1.5}}
+    {gate CB n {AVSS CK 1} p {AVDD CK 1.5}}
+    {gate CB n {} p {CK AVDD 1.5}}
+    {ngate CB pgate CK shift -0.3 n {SB SF 1} p {SB SF 1}}
+    {gate RN n {AVSS X4 1} p {AVDD SF 1}}
+    {gate Q n {X4 SF 1} p {SF AVDD 1}}
+    {gate Q n {AVSS QB 1} p {AVDD QB 1.5}}
+    {gate SN n {} p {AVDD Q 1.5}}
+    {gate SN n {AVSS X3 1} p {Q AVDD 1.5}}
+    {gate SB n {X3 Q 1} p {AVDD Q 1.5}}
+    {gate SB n {} p {Q AVDD 1.5}}
+    {ngate CK pgate CB shift -0.3 n {SB MB 1} p {SB MB 1}}
+    {ngate CK pgate CB shift -0.3 n {M MF 1} p {M MF 1}}
+    {gate SN n {AVSS X2 1} p {AVDD MF 1}}
+    {gate MB n {X2 MF 1} p {MF AVDD 1}}
+    {gate RN n {AVSS X1 1} p {AVDD MB 1.5}}
+    {gate M n {X1 MB 1} p {MB AVDD 1.5}}
+    {ngate CB pgate CK shift 0.3 n {M D 1} p {M D 1}}
+} -pads {CLK 0.525 RN 10.175 QB 14.385 Q 15.325 SN 16.125 D 34.7}
+logic::end logic_dff
+
+# power-up latch: DAB's capacitor on the left with its bottom plate along AVSS,
+# DA's on the right along AVDD, their top plates led to stacks between them and
+# the transistors right of both. The kit draws a bottom plate 6.86 um wide with
+# the capacitor 0.2 um from its left edge. A stack keeps 0.4 um off a bottom
+# plate (met3.3d) and 1.34 um off the other capacitor (capm.11)
+set plate 3.43
+set low [expr {0.2 + $plate}]
+set dab_stack [expr {$low + $plate + 0.4 + 0.25}]
+set da_stack [expr {$dab_stack + 0.9}]
+set high [expr {$da_stack + 0.25 + 1.34 + $plate - 0.2}]
+set first [expr {$high + $plate + $logic::pitch / 2}]
+set columns [list $first [expr {$first + $logic::pitch}] [expr {$first + 2 * $logic::pitch}]]
+set last [lindex $columns end]
+set tracks [logic::cell logic_arm {
+    {gate DA n {AVSS DAB 1} p {AVDD DAB 0.42}}
+    {gate RST n {AVSS DA 0.42} p {AVDD X 3}}
+    {gate DAB n {DA AVSS 0.42} p {X DA 3}}
+} -columns $columns -width [expr {$last + 1.95}] \
+    -pads [list RST [expr {[lindex $columns 1] - 0.4}] DA [expr {$last + 0.7}] DAB [expr {$last + 1.5}]] \
+    -stacks [list DAB $dab_stack DA $da_stack]]
+
+foreach {net x y stack rail} [list DAB $low 2.7 $dab_stack 0.205 DA $high 4.5 $da_stack 6.995] {
+    logic::place logic_arm cap_mim_m3_1 {w 5 l 5} $x $y
+
+    # the kit's via column onto the bottom plate is taken out, so that the top
+    # plate's lead can cross the plate's margin
+    box values [logic::units [expr {$x + 2.93}]] [logic::units [expr {$y - 2.64}]] \
+        [logic::units [expr {$x + 3.41}]] [logic::units [expr {$y + 2.64}]]
+    erase via3
+    erase metal4
+    paint metal3
+
+    # top plate to its stack, bottom plate down to its rail
+    set lead [logic::track [dict get $tracks $net]]
+    set edge [expr {$x + ($stack > $x ? 1.5 : -2.9)}]
+    logic::rect metal4 [expr {min($edge, $stack) - 0.25}] [expr {$lead - 0.25}] \
+        [expr {max($edge, $stack) + 0.25}] [expr {$lead + 0.25}]
+    foreach offset {2.5 3.1} {
+        logic::square via1 [expr {$x + $offset}] $rail 0.26
+        logic::square metal2 [expr {$x + $offset}] $rail 0.37
+        logic::square via2 [expr {$x + $offset}] $rail 0.28
+    }
+}
+logic::end logic_arm
+
 quit -noprompt
