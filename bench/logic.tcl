@@ -70,16 +70,16 @@ proc conversion {session start stop} {
         [expr {$released - $dump_off}]]
 }
 
-proc transient {session temp end} {
+proc transient {session temp end step} {
     ngspice::send $session "set temp = $temp"
-    ngspice::send $session "tran 0.01n ${end}n 0 0.1n"
+    ngspice::send $session "tran 0.01n ${end}n 0 $step"
 }
 
 # every sequence at the corner's temperature
 set events [logic::events]
 set session [ngspice::open]
 ngspice::send $session "source [deck logic $events]"
-transient $session $corner_temp [expr {[lindex $events end 0] + 200}]
+transient $session $corner_temp [expr {[lindex $events end 0] + 200}] 0.5n
 set samples {}
 set currents {}
 foreach time [logic::sample_times] {
@@ -102,9 +102,9 @@ set moved [lmap event [logic::conversion_events] {
 set session [ngspice::open]
 ngspice::send $session "source [deck conversion $moved]"
 set end [expr {[lindex $moved end 0] + 100}]
-transient $session 0 $end
+transient $session 0 $end 0.1n
 set cold [lindex [conversion $session [expr {$start - $shift}] [expr {$stop - $shift}]] 0]
-transient $session 50 $end
+transient $session 50 $end 0.1n
 set hot [lindex [conversion $session [expr {$start - $shift}] [expr {$stop - $shift}]] 0]
 ngspice::close $session
 
