@@ -8,9 +8,9 @@ set overhang 0.25
 set rail 0.41
 
 # one row, left to right: the power-up latch and the clears, the set flop, the
-# decode with its drivers, the stop flop. xgd sits where S from the set flop's Q
-# and PB from the stop flop's QB are about as long, and each of RESET, GDUMP
-# and GRAMP is driven by three inverters right of their own gate
+# decode with its drivers, the stop flop's delays and the stop flop. PB and PD
+# stay short, since the overlap at STOP is set by their stages, and the stop
+# flop's Q has no load outside the flop
 set cells {
     xarm logic_arm {RST RST DA DA DAB DAB}
     xrns logic_nor2 {A RST B DA Y RNS}
@@ -18,30 +18,31 @@ set cells {
     xr2 logic_inv {A R1 Y R2}
     xr3 logic_inv {A R2 Y RNP}
     xfs logic_dff {D DS CLK START RN RNS SN AVDD Q S QB SB}
-    xds logic_nand2 {A P B SB Y DS}
-    xpd logic_inv {A PB Y PD}
-    xph1 logic_inv {A PD Y PH1}
-    xph2 logic_inv {A PH1 Y PH}
     xrs logic_inv {A SB Y RS}
     xor1 logic_inv {A RS Y RESET}
     xor2 logic_inv {A RS Y RESET}
     xor3 logic_inv {A RS Y RESET}
-    xgd logic_nand2 {A S B PB Y GD}
-    xod1 logic_inv {A GD Y GDUMP}
-    xod2 logic_inv {A GD Y GDUMP}
-    xod3 logic_inv {A GD Y GDUMP}
+    xgh logic_nand2 {A S B PH Y HOLDB}
+    xoh logic_inv {A HOLDB Y HOLD}
     xgr logic_nand2 {A S B PD Y GR}
     xog1 logic_inv {A GR Y GRAMP}
     xog2 logic_inv {A GR Y GRAMP}
     xog3 logic_inv {A GR Y GRAMP}
-    xgh logic_nand2 {A S B PH Y HOLDB}
-    xoh logic_inv {A HOLDB Y HOLD}
-    xfp logic_dff {D AVDD CLK STOP RN RNP SN DAB Q P QB PB}
+    xgd logic_nand2 {A S B PB Y GD}
+    xod1 logic_inv {A GD Y GDUMP}
+    xod2 logic_inv {A GD Y GDUMP}
+    xod3 logic_inv {A GD Y GDUMP}
+    xds logic_nand2 {A PD B SB Y DS}
+    xph2 logic_inv {A PH1 Y PH}
+    xph1 logic_inv {A PD Y PH1}
+    xpd logic_nand2 {A PB B PB Y PD}
+    xfp logic_dff {D AVDD CLK STOP RN RNP SN DAB QB PB}
 }
 set letters {logic_arm a logic_nor2 n logic_inv i logic_nand2 d logic_dff f}
 
-# the drivers' inputs share one track and their outputs the one above
-set fixed {RS 8 GD 8 GR 8 RESET 9 GDUMP 9 GRAMP 9}
+# the drivers' inputs share one track and their outputs another, one track apart
+# to halve their coupling
+set fixed {RS 7 GD 7 GR 7 RESET 9 GDUMP 9 GRAMP 9}
 
 file delete -force tvc_logic.mag
 load tvc_logic -silent

@@ -638,8 +638,10 @@ logic::end logic_nor2
 
 logic::cell logic_dff {
     {gate CLK n {AVSS CB 1} p {AVDD CB 1.5}}
-    {gate CLK n {} p {CB AVDD 1.5}}
+    {gate CLK n {CB AVSS 1} p {CB AVDD 1.5}}
     {gate CB n {AVSS CK 1} p {AVDD CK 1.5}}
+    {gate CB n {} p {CK AVDD 1.5}}
+    {gate CB n {} p {AVDD CK 1.5}}
     {gate CB n {} p {CK AVDD 1.5}}
     {ngate CB pgate CK shift -0.3 n {SB SF 1} p {SB SF 1}}
     {gate RN n {AVSS X4 1} p {AVDD SF 1}}
@@ -656,7 +658,7 @@ logic::cell logic_dff {
     {gate RN n {AVSS X1 1} p {AVDD MB 1.5}}
     {gate M n {X1 MB 1} p {MB AVDD 1.5}}
     {ngate CB pgate CK shift 0.3 n {M D 1} p {M D 1}}
-} -pads {CLK 0.525 RN 10.175 QB 14.385 Q 15.325 SN 16.125 D 34.7}
+} -pads {CLK 0.525 RN 13.875 QB 18.085 Q 19.025 SN 19.825 D 38.4}
 logic::end logic_dff
 
 # power-up latch: DAB's capacitor on the left with its bottom plate along AVSS,

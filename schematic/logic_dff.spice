@@ -1,10 +1,10 @@
 * logic_dff: rising-edge flop, transmission-gate master and slave, clear (RN) and set (SN) active low
 .subckt logic_dff AVDD AVSS D CLK RN SN Q QB
 * clock
-xcn1 CB CLK AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+xcn1 CB CLK AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
 xcp1 CB CLK AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1
 xcn2 CK CB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-xcp2 CK CB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+xcp2 CK CB AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 
 * master, open while CLK is low
 xmin D CB M AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35

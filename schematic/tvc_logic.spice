@@ -8,12 +8,12 @@ xr2 AVDD AVSS R1 R2 logic_inv
 xr3 AVDD AVSS R2 RNP logic_inv
 
 * state
-xds AVDD AVSS P SB DS logic_nand2
+xds AVDD AVSS PD SB DS logic_nand2
 xfs AVDD AVSS DS START RNS AVDD S SB logic_dff
 xfp AVDD AVSS AVDD STOP RNP DAB P PB logic_dff
 
 * ramp switch and clamp delays
-xpd AVDD AVSS PB PD logic_inv
+xpd AVDD AVSS PB PB PD logic_nand2
 xph1 AVDD AVSS PD PH1 logic_inv
 xph2 AVDD AVSS PH1 PH logic_inv
 

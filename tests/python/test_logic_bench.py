@@ -55,8 +55,9 @@ class LogicBench(unittest.TestCase):
     def test_skew_against_gate_delays(self):
         # Each path is a flop, cleared first, the steering nand and three driver
         # inverters, every gate with the fan-out it has in tvc_logic; the STOP path
-        # adds the flop's output inverter. The skew is the sum of the START path's
-        # stage delays less the sum of the STOP path's.
+        # adds the flop's output inverter, which also drives xpd's two inputs. The
+        # skew is the sum of the START path's stage delays less the sum of the STOP
+        # path's.
         vdd = 1.2
         drivers = "\n".join(f"xd{index} avdd 0 g out logic_inv" for index in range(3))
         start_side = stage_delays(f"""vc clk 0 pwl(0 0 5n 0 5.2n {vdd})
@@ -72,8 +73,7 @@ cl out 0 40f""", [("clk", "rise"), ("q", "rise"), ("g", "fall"), ("out", "rise")
         stop_side = stage_delays(f"""vc clk 0 pwl(0 0 5n 0 5.2n {vdd})
 vr rn 0 pwl(0 0 2n 0 2.2n {vdd})
 xflop avdd 0 avdd clk rn avdd q pb logic_dff
-xds avdd 0 q avdd r1 logic_nand2
-xpd avdd 0 pb pd logic_inv
+xpd avdd 0 pb pb pd logic_nand2
 xnand avdd 0 avdd pb g logic_nand2
 {drivers}
 cl out 0 40f""", [("clk", "rise"), ("q", "rise"), ("pb", "fall"), ("g", "rise"), ("out", "fall")], vdd)
