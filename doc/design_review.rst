@@ -800,7 +800,7 @@ tvc_logic follows the plan's two flops and decode (H7), with three departures.
 
 Every pfet of the logic is 1 um long, not 0.35 um. A pfet_01v8_lvt of L = 0.35 um leaks
 about 100 nA for each um of width at ff_1v3_50c (2.2 nA at tt), and L = 0.5 um still 13 nA,
-while L = 1 um leaks about 1 nA. The block has about 90 um of pfet width, so with short
+while L = 1 um leaks about 1 nA. The block has about 100 um of pfet width, so with short
 pfets the static current would exceed the 0.1 uA of logic_current several times over at
 ff_1v3_50c. The nfets leak a few pA for each um and stay at 0.35 um.
 
@@ -813,43 +813,81 @@ it stays clear until the supply is next switched on.
 
 RST clears S at once and P three inverters later, because RST changes both bits: if P
 cleared first, a holding channel would pass through the ramping state for the length of
-the skew. The ramp switch turns off one inverter after the dump switch turns on, not 1 ns,
+the skew. The ramp switch turns off one stage after the dump switch turns on, not 1 ns,
 and the clamp two inverters after that; HOLDB is the clamp's nand and HOLD its inverse, so
 HOLDB falls first (C4).
 
-The figures below are from `signoff sim signoff/tvc.toml logic --schematic` at each corner,
-with 40 fF on RESET, GDUMP and GRAMP.
+The overlap at STOP is the rise of PD less the difference between the two steering paths
+after it, and PD rises through a 1 um pfet, so the overlap follows the pfets over the
+corners. On the extracted row the first layout gave 1.20 ns at ss_1v1_0c, over the
+limit, and the stop flop missed the 1 ns STOP pulse there. The delay came from three
+places: the flop's clock inverter (a 3 um pfet) charged CK, with its two 1 um by 1 um
+transmission-gate pfets, only to half the supply within 1 ns; the stop flop's slave
+latch drove P along the whole row to xds; and PB and PD ran the length of the decode. The
+following changes were made.
 
-.. list-table:: Logic bench on the schematic
+.. list-table:: Changes for the extracted tvc_logic
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - logic_dff: CK inverter pfet 6 um (four 1.5 um fingers), CB inverter nfet 2 um (two
+       fingers)
+     - CK reaches the supply within the STOP pulse; the wider nfet keeps CB's fall, which
+       now carries the larger pfet's gate, as fast as before
+   * - xpd is a nand with both inputs on PB, so PD rises through 3 um of pfet
+     - the overlap's own stage, halved in delay
+   * - xds takes PD instead of P
+     - P is left inside the stop flop, so its slave latch carries no wire, and xds is part
+       of PD's load, which sets the overlap
+   * - row order: the set flop, RESET's drivers, xgh, GRAMP's and GDUMP's nands and
+       drivers, xds, the clamp delay, xpd, the stop flop
+     - PB and PD stay within the right end of the row; S runs the decode's length, which
+       balances the START path against the STOP path
+   * - the drivers' inputs on track 7, their outputs on track 9
+     - a free track between them halves the coupling of GD to GDUMP
+
+The extra pfet width is 3 um in each flop and 1.5 um in xpd, which adds about 5 nA at
+ff_1v3_50c. The decode is the plan's, with PD in place of P at the set flop's data input.
+At the stop flop's slave the shortest STOP pulse caught at ss_1v1_0c on the extracted
+netlist is 0.6 ns (0.5 ns is missed), against the 1 ns of the sequence list.
+
+The figures below are from `signoff sim signoff/tvc.toml logic --corner C` on the
+extracted tvc_logic (capacitance only), with 40 fF on RESET, GDUMP and GRAMP.
+
+.. list-table:: Logic bench on the extracted tvc_logic
    :header-rows: 1
 
    * - Corner
      - Sequences off the table
      - Overlap (ns)
      - Skew (ns)
+     - RESET lag (ns)
      - Skew drift (ps/C)
      - Static current (uA)
    * - tt
      - 0
-     - 0.42
-     - -0.36
-     - 0.16
-     - 0.0022
+     - 0.50
+     - -0.20
+     - 0.96
+     - 0.06
+     - 0.0045
    * - ss_1v1_0c
      - 0
-     - 0.62
-     - -0.49
-     - 0.16
-     - 0.0015
+     - 0.65
+     - -0.31
+     - 1.53
+     - 0.28
+     - 0.0031
    * - ff_1v3_50c
      - 0
-     - 0.34
-     - -0.26
-     - 0.06
-     - 0.027
+     - 0.40
+     - -0.12
+     - 0.72
+     - 0.20
+     - 0.038
 
-At START, RESET falls 0.65 ns, 0.90 ns and 0.49 ns after GDUMP rises (reset_lag_ns of the
-same runs at tt, ss_1v1_0c and ff_1v3_50c), since RESET is taken through the S flop's output
-inverter. Both come from the S flop through three-inverter drivers of the
-same size into the same load (H4). The skew moves the conversion's offset by half its size,
-and its change from 0 C to 50 C is part of the offset drift.
+RESET falls after GDUMP rises at START (the RESET lag), since RESET is taken through the
+S flop's output inverter. Both come from the S flop through three-inverter drivers of the
+same size into the same load (H4). The skew moves the conversion's offset by half its
+size, and its change from 0 C to 50 C is part of the offset drift.

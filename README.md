@@ -123,13 +123,13 @@ output.
 
 ## tvc_logic
 
-Two flops hold the state. S is clocked by START and takes not P, or keeps itself once set, so
-a START edge sets S only while P is clear. P is clocked by STOP and takes AVDD. RST clears S
+Two flops hold the state. S is clocked by START and takes not PD (P one stage later), or keeps
+itself once set, so a START edge sets S only while P is clear. P is clocked by STOP and takes AVDD. RST clears S
 at once and P three inverters later, so a RST from the holding state never passes through
 the ramping state. The outputs are decoded from S and P as the control table gives them:
 RESET is not S, GDUMP is S and not P, GRAMP, HOLD and not HOLDB are S and P. GRAMP's nand
-sees P one inverter later than GDUMP's, which gives the make-before-break overlap at STOP,
-and HOLD's nand two inverters later again. HOLDB is the nand's output and HOLD its
+sees P one stage later than GDUMP's, through a nand whose inputs are both on PB, which
+gives the make-before-break overlap at STOP, and HOLD's nand two inverters later again. HOLDB is the nand's output and HOLD its
 inverse, so HOLDB falls first. RESET, GDUMP and GRAMP are each driven by three inverters in
 parallel. A power-up latch (logic_arm) comes up with DA high, which holds P set and S clear,
 so the channel is disarmed until RST clears it.
