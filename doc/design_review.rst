@@ -836,7 +836,7 @@ following changes were made.
      - CK reaches the supply within the STOP pulse; the wider nfet keeps CB's fall, which
        now carries the larger pfet's gate, as fast as before
    * - xpd is a nand with both inputs on PB, so PD rises through 3 um of pfet
-     - the overlap's own stage, halved in delay
+     - the overlap's own stage, with twice the pfet width
    * - xds takes PD instead of P
      - P is left inside the stop flop, so its slave latch carries no wire, and xds is part
        of PD's load, which sets the overlap
@@ -845,10 +845,11 @@ following changes were made.
      - PB and PD stay within the right end of the row; S runs the decode's length, which
        balances the START path against the STOP path
    * - the drivers' inputs on track 7, their outputs on track 9
-     - a free track between them halves the coupling of GD to GDUMP
+     - a free track between them; most of GD's 3.5 fF to GDUMP is inside the inverters,
+       whose A and Y strips run side by side
 
-The extra pfet width is 3 um in each flop and 1.5 um in xpd, which adds about 5 nA at
-ff_1v3_50c. The decode is the plan's, with PD in place of P at the set flop's data input.
+The extra pfet width is 3 um in each flop and 1.5 um in xpd, and the static current at
+ff_1v3_50c went from 0.033 uA to 0.038 uA. The decode is the plan's, with PD in place of P at the set flop's data input.
 At the stop flop's slave the shortest STOP pulse caught at ss_1v1_0c on the extracted
 netlist is 0.6 ns (0.5 ns is missed), against the 1 ns of the sequence list.
 

@@ -40,8 +40,8 @@ set cells {
 }
 set letters {logic_arm a logic_nor2 n logic_inv i logic_nand2 d logic_dff f}
 
-# the drivers' inputs share one track and their outputs another, one track apart
-# to halve their coupling
+# the drivers' inputs share one track and their outputs another, with a free
+# track between them
 set fixed {RS 7 GD 7 GR 7 RESET 9 GDUMP 9 GRAMP 9}
 
 file delete -force tvc_logic.mag
