@@ -892,3 +892,127 @@ RESET falls after GDUMP rises at START (the RESET lag), since RESET is taken thr
 S flop's output inverter. Both come from the S flop through three-inverter drivers of the
 same size into the same load (H4). The skew moves the conversion's offset by half its
 size, and its change from 0 C to 50 C is part of the offset drift.
+
+Review of the control logic
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A reader who had no part in tvc_logic reviewed it at commit 225f250, before the changes for
+the extracted row above, with the bench at the three CI corners on the schematic and decks
+of their own, mostly on the schematic. The extracted figures in L9 to L12 are from the
+first layout's rc netlist. The reader did not rerun the bench on an extracted netlist, ran
+no tvc_ramp with the logic, did not bisect for metastability (L8) and did not repeat the
+claim that the power-up latch needs its capacitors. L9 was then fixed (overlap 0.50 ns,
+0.65 ns and 0.40 ns extracted), and the shortest STOP pulse caught at ss_1v1_0c became
+0.6 ns on the extracted row. Commit db9b99b says a 0.5 ns STOP pulse is caught at
+ss_1v1_0c; L6 refutes that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 27 35 15
+
+   * - Row
+     - Concern
+     - Probe
+     - Finding
+     - Verdict
+   * - L1
+     - pfets at L = 1 um, not 0.35 um
+     - off-state current of single devices at tt, ss_1v1_0c and ff_1v3_50c; the block's
+       static current with every pfet at L = 0.35, 0.5 and 1 um
+     - at W = 1 um and ff_1v3_50c: 99.6, 13.1 and 1.04 nA per um for L = 0.35, 0.5 and
+       1 um (2.40, 0.26 and 0.022 nA at tt); the binned models leak less per um at
+       W = 3 um. The block draws 3.7 uA to 4.1 uA at ff_1v3_50c with L = 0.35 um (0.11 uA
+       to 0.13 uA at tt), 0.34 uA with 0.5 um and 25 nA with 1 um
+     - departure accepted
+   * - L2
+     - static current in each state
+     - transient at ff_1v3_50c and tt, mean current over 100 ns in each state
+     - 24.9 nA to 26.3 nA at ff_1v3_50c and 0.65 nA to 0.88 nA at tt in every state; the
+       bench's 30 ns windows read slightly higher
+     - holds
+   * - L3
+     - power-up latch leaves the channel disarmed
+     - supply ramps of 0.1 us to 100 us at the three corners, ramps stopping at 1.1 V, and
+       kit mismatch with seeds 1 to 20 at tt, ff and ss (175 runs), a START 1 us after
+       each ramp
+     - disarmed in every run, the START ignored; GDUMP and GRAMP at most 0.145 V during
+       the ramp
+     - holds
+   * - L4
+     - supply dip
+     - dips to 0.6 V, 0.4 V and 0.2 V for 1 us from each state at the three corners
+     - the state is kept at 0.6 V; at 0.4 V and 0.2 V every state returns to disarmed; no
+       dip ends in the ramping state, and GDUMP and GRAMP are never high together
+     - holds
+   * - L5
+     - runt pulses in the fixed list
+     - the bench's stimulus at 0.02 ns step, every output and the flops' outputs
+     - no runt; RST clears S 0.4 ns to 0.7 ns before P
+     - holds
+   * - L6
+     - shortest pulses caught at ss_1v1_0c
+     - width sweeps of START, STOP and RST from each state
+     - START is caught from 0.80 ns and STOP from 0.65 ns (schematic); RST arms from
+       ramping at 1.8 ns, from holding at 2.5 ns (1.8 ns to 2.4 ns clears S only), and from
+       power-up at 18 ns, since the latch must flip; no width leaves the channel ramping.
+       The doc and the README did not state these widths
+     - open
+   * - L7
+     - steering delay against input pulse width
+     - the same sweeps to 5 ns
+     - START to GDUMP is 4.595 ns from 3 ns up, 0.046 ns later at 2 ns, 0.91 ns at 1.0 ns;
+       STOP to GDUMP is 5.089 ns from 3 ns up, 0.18 ns later at 1.0 ns. The skew row uses
+       20 ns pulses and cannot see this; a timing pulse width of about 3 ns for START and
+       2 ns for STOP at ss_1v1_0c should be stated
+     - open
+   * - L8
+     - STOP just ahead of START, or coinciding
+     - STOP minus START from -4 ns to +2 ns at the three corners
+     - a STOP up to 2.0 ns (tt), 2.75 ns (ss) or 1.5 ns (ff) ahead of START leaves the
+       channel holding without a ramp instead of disarmed; a STOP 0.6 ns to 1.0 ns after
+       START gives no ramp, and just above that GDUMP gives a runt of 27 % to 39 % of the
+       supply, with GDUMP and GRAMP never high together
+     - open
+   * - L9
+     - overlap between 0 ns and 1 ns
+     - timing decks at 0, 27 and 50 C on the schematic; the first layout's rc netlist
+     - schematic 0.29 ns to 0.64 ns; extracted 0.79 ns to 0.83 ns at tt, 0.62 ns at ff and
+       1.26 ns at ss_1v1_0c, over the limit. The plan still says the ramp switch turns off
+       1 ns after the dump switch
+     - open at review; fixed by a094bdd
+   * - L10
+     - HOLDB against HOLD (C4), and the clamp against the ramp switch
+     - the same decks
+     - HOLDB falls 0.38 ns to 0.88 ns before HOLD rises (0.55 ns to 1.25 ns extracted),
+       which meets C4; at STOP HOLDB falls up to 0.17 ns before GRAMP rises on the
+       schematic, so the clamp closes slightly ahead of the ramp switch, and 0.10 ns to
+       0.28 ns after it extracted; at RST HOLD falls 0.37 ns to 0.61 ns before GRAMP, not
+       the plan's 1 ns; the effect on the held voltage was not run
+     - holds (C4); open (clamp order, low)
+   * - L11
+     - RESET and GDUMP through matched stages (H4)
+     - the same decks
+     - RESET lags GDUMP by 0.48 ns to 0.91 ns on the schematic and 0.69 ns to 1.50 ns
+       extracted, because RESET has one more stage; by H4 this moves the output by half
+       its size, and no row checks reset_lag_ns
+     - open
+   * - L12
+     - skew and its drift, and what the bench measures
+     - the same decks with GDUMP, GRAMP or HOLDB at STOP and GDUMP or RESET at START
+     - drift 0.09 ps/C to 0.13 ps/C with GDUMP at both ends, at most 0.77 ps/C with GRAMP
+       and 1.06 ps/C with HOLDB; the row holds whichever edge is taken, though the two
+       chains are not matched cell for cell
+     - holds
+   * - L13
+     - the checker counts each wrong output and fails on a missing trace
+     - every output at every sample time set to the wrong rail or to mid-rail, and a
+       missing output, a missing time, NaN and an empty value
+     - all 180 single faults counted against their own sequence; each missing or garbled
+       input raises an error; levels are read at sample times only
+     - holds
+   * - L14
+     - the fixed list against the issue
+     - read
+     - all seven cases are present; the list has no STOP less than 3 ns ahead of START, no
+       coinciding edges, no pulse under 1 ns and no supply dip
+     - holds (literal); open (coverage)

@@ -157,6 +157,16 @@ about 100 nA for each um of width and one of L = 1 um about 1 nA, against a stat
 | logic_dff | rising-edge flop, transmission-gate master and slave, clear and set active low |
 | logic_arm | power-up latch with two MIM capacitors, cleared by RST |
 
+Input timing at ss_1v1_0c, from the review of the control logic (schematic, before the
+changes for the extracted row) and the extracted row where stated:
+
+| Input | Requirement |
+|---|---|
+| START, STOP | high for 3 ns and 2 ns for the steering delay to settle within 0.05 ns; shorter pulses are caught down to 0.8 ns (START) and 0.6 ns (STOP, extracted) but switch later |
+| STOP before START | at least 3 ns, or the START is taken and the channel holds without a ramp |
+| RST | high for 2.5 ns from the holding state, and 18 ns after power-up, when the latch must flip |
+| START after RST | 250 ns, so that the array and the ramp cascode's source settle |
+
 The logic bench (bench/logic.tcl) ramps AVDD from 0 V in 1 us with RST low and runs a fixed
 list of sequences, with 40 fF on RESET, GDUMP and GRAMP and 10 fF on HOLD and HOLDB. It
 samples the outputs at least 50 ns after each edge and compares them with the table, which
