@@ -792,3 +792,227 @@ recombination of simulated branch currents, not a simulated redesign.
        copy, and R2 and R1 lie along one string.
      - holds with a condition
      - Open for the layout of issue 11.
+
+Control logic
+~~~~~~~~~~~~~
+
+tvc_logic follows the plan's two flops and decode (H7), with three departures.
+
+Every pfet of the logic is 1 um long, not 0.35 um. A pfet_01v8_lvt of L = 0.35 um leaks
+about 100 nA for each um of width at ff_1v3_50c (2.2 nA at tt), and L = 0.5 um still 13 nA,
+while L = 1 um leaks about 1 nA. The block has about 100 um of pfet width, so with short
+pfets the static current would exceed the 0.1 uA of logic_current several times over at
+ff_1v3_50c. The nfets leak a few pA for each um and stay at 0.35 um.
+
+A power-up latch (logic_arm) leaves the channel disarmed after power-up: while its output DA
+is high it holds P set and S clear. Its pull-up on DA is strong and the one on its
+complement weak, which sets the state on a slow supply ramp, and a 50 fF MIM capacitor from
+DA to AVDD and one from the complement to AVSS set it on a fast one. Without the capacitors
+the latch came up the wrong way on a 1 us ramp at all three CI corners. RST clears it, and
+it stays clear until the supply is next switched on.
+
+RST clears S at once and P three inverters later, because RST changes both bits: if P
+cleared first, a holding channel would pass through the ramping state for the length of
+the skew. The ramp switch turns off one stage after the dump switch turns on, not 1 ns,
+and the clamp two inverters after that; HOLDB is the clamp's nand and HOLD its inverse, so
+HOLDB falls first (C4).
+
+The overlap at STOP is the rise of PD less the difference between the two steering paths
+after it, and PD rises through a 1 um pfet, so the overlap follows the pfets over the
+corners. On the extracted row the first layout gave 1.20 ns at ss_1v1_0c, over the
+limit, and the stop flop missed the 1 ns STOP pulse there. The delay came from three
+places: the flop's clock inverter (a 3 um pfet) charged CK, with its two 1 um by 1 um
+transmission-gate pfets, only to half the supply within 1 ns; the stop flop's slave
+latch drove P along the whole row to xds; and PB and PD ran the length of the decode. The
+following changes were made.
+
+.. list-table:: Changes for the extracted tvc_logic
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - logic_dff: CK inverter pfet 6 um (four 1.5 um fingers), CB inverter nfet 2 um (two
+       fingers)
+     - CK reaches the supply within the STOP pulse; the wider nfet keeps CB's fall, which
+       now carries the larger pfet's gate, as fast as before
+   * - xpd is a nand with both inputs on PB, so PD rises through 3 um of pfet
+     - the overlap's own stage, with twice the pfet width
+   * - xds takes PD instead of P
+     - P is left inside the stop flop, so its slave latch carries no wire, and xds is part
+       of PD's load, which sets the overlap
+   * - row order: the set flop, RESET's drivers, xgh, GRAMP's and GDUMP's nands and
+       drivers, xds, the clamp delay, xpd, the stop flop
+     - PB and PD stay within the right end of the row; S runs the decode's length, which
+       balances the START path against the STOP path
+   * - the drivers' inputs on track 7, their outputs on track 9
+     - a free track between them; most of GD's 3.5 fF to GDUMP is inside the inverters,
+       whose A and Y strips run side by side
+
+The extra pfet width is 3 um in each flop and 1.5 um in xpd, and the static current at
+ff_1v3_50c went from 0.033 uA to 0.038 uA. The decode is the plan's, with PD in place of P at the set flop's data input.
+At the stop flop's slave the shortest STOP pulse caught at ss_1v1_0c on the extracted
+netlist is 0.6 ns (0.5 ns is missed), against the 1 ns of the sequence list.
+
+The figures below are from `signoff sim signoff/tvc.toml logic --corner C` on the
+extracted tvc_logic (capacitance only), with 40 fF on RESET, GDUMP and GRAMP.
+
+.. list-table:: Logic bench on the extracted tvc_logic
+   :header-rows: 1
+
+   * - Corner
+     - Sequences off the table
+     - Overlap (ns)
+     - Skew (ns)
+     - RESET lag (ns)
+     - Skew drift (ps/C)
+     - Static current (uA)
+   * - tt
+     - 0
+     - 0.50
+     - -0.20
+     - 0.96
+     - 0.06
+     - 0.0045
+   * - ss_1v1_0c
+     - 0
+     - 0.65
+     - -0.31
+     - 1.53
+     - 0.28
+     - 0.0031
+   * - ff_1v3_50c
+     - 0
+     - 0.40
+     - -0.12
+     - 0.72
+     - 0.20
+     - 0.038
+
+RESET falls after GDUMP rises at START (the RESET lag), since RESET is taken through the
+S flop's output inverter. Both come from the S flop through three-inverter drivers of the
+same size into the same load (H4). The skew moves the conversion's offset by half its
+size, and its change from 0 C to 50 C is part of the offset drift.
+
+Review of the control logic
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A reader who had no part in tvc_logic reviewed it at commit 225f250, before the changes for
+the extracted row above, with the bench at the three CI corners on the schematic and decks
+of their own, mostly on the schematic. The extracted figures in L9 to L12 are from the
+first layout's rc netlist. The reader did not rerun the bench on an extracted netlist, ran
+no tvc_ramp with the logic, did not bisect for metastability (L8) and did not repeat the
+claim that the power-up latch needs its capacitors. L9 was then fixed (overlap 0.50 ns,
+0.65 ns and 0.40 ns extracted), and the shortest STOP pulse caught at ss_1v1_0c became
+0.6 ns on the extracted row. Commit db9b99b says a 0.5 ns STOP pulse is caught at
+ss_1v1_0c; L6 refutes that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 27 35 15
+
+   * - Row
+     - Concern
+     - Probe
+     - Finding
+     - Verdict
+   * - L1
+     - pfets at L = 1 um, not 0.35 um
+     - off-state current of single devices at tt, ss_1v1_0c and ff_1v3_50c; the block's
+       static current with every pfet at L = 0.35, 0.5 and 1 um
+     - at W = 1 um and ff_1v3_50c: 99.6, 13.1 and 1.04 nA per um for L = 0.35, 0.5 and
+       1 um (2.40, 0.26 and 0.022 nA at tt); the binned models leak less per um at
+       W = 3 um. The block draws 3.7 uA to 4.1 uA at ff_1v3_50c with L = 0.35 um (0.11 uA
+       to 0.13 uA at tt), 0.34 uA with 0.5 um and 25 nA with 1 um
+     - departure accepted
+   * - L2
+     - static current in each state
+     - transient at ff_1v3_50c and tt, mean current over 100 ns in each state
+     - 24.9 nA to 26.3 nA at ff_1v3_50c and 0.65 nA to 0.88 nA at tt in every state; the
+       bench's 30 ns windows read slightly higher
+     - holds
+   * - L3
+     - power-up latch leaves the channel disarmed
+     - supply ramps of 0.1 us to 100 us at the three corners, ramps stopping at 1.1 V, and
+       kit mismatch with seeds 1 to 20 at tt, ff and ss (175 runs), a START 1 us after
+       each ramp
+     - disarmed in every run, the START ignored; GDUMP and GRAMP at most 0.145 V during
+       the ramp
+     - holds
+   * - L4
+     - supply dip
+     - dips to 0.6 V, 0.4 V and 0.2 V for 1 us from each state at the three corners
+     - the state is kept at 0.6 V; at 0.4 V and 0.2 V every state returns to disarmed; no
+       dip ends in the ramping state, and GDUMP and GRAMP are never high together
+     - holds
+   * - L5
+     - runt pulses in the fixed list
+     - the bench's stimulus at 0.02 ns step, every output and the flops' outputs
+     - no runt; RST clears S 0.4 ns to 0.7 ns before P
+     - holds
+   * - L6
+     - shortest pulses caught at ss_1v1_0c
+     - width sweeps of START, STOP and RST from each state
+     - START is caught from 0.80 ns and STOP from 0.65 ns (schematic); RST arms from
+       ramping at 1.8 ns, from holding at 2.5 ns (1.8 ns to 2.4 ns clears S only), and from
+       power-up at 18 ns, since the latch must flip; no width leaves the channel ramping.
+       The doc and the README did not state these widths
+     - open
+   * - L7
+     - steering delay against input pulse width
+     - the same sweeps to 5 ns
+     - START to GDUMP is 4.595 ns from 3 ns up, 0.046 ns later at 2 ns, 0.91 ns at 1.0 ns;
+       STOP to GDUMP is 5.089 ns from 3 ns up, 0.18 ns later at 1.0 ns. The skew row uses
+       20 ns pulses and cannot see this; a timing pulse width of about 3 ns for START and
+       2 ns for STOP at ss_1v1_0c should be stated
+     - open
+   * - L8
+     - STOP just ahead of START, or coinciding
+     - STOP minus START from -4 ns to +2 ns at the three corners
+     - a STOP up to 2.0 ns (tt), 2.75 ns (ss) or 1.5 ns (ff) ahead of START leaves the
+       channel holding without a ramp instead of disarmed; a STOP 0.6 ns to 1.0 ns after
+       START gives no ramp, and just above that GDUMP gives a runt of 27 % to 39 % of the
+       supply, with GDUMP and GRAMP never high together
+     - open
+   * - L9
+     - overlap between 0 ns and 1 ns
+     - timing decks at 0, 27 and 50 C on the schematic; the first layout's rc netlist
+     - schematic 0.29 ns to 0.64 ns; extracted 0.79 ns to 0.83 ns at tt, 0.62 ns at ff and
+       1.26 ns at ss_1v1_0c, over the limit. The plan still says the ramp switch turns off
+       1 ns after the dump switch
+     - open at review; fixed by a094bdd
+   * - L10
+     - HOLDB against HOLD (C4), and the clamp against the ramp switch
+     - the same decks
+     - HOLDB falls 0.38 ns to 0.88 ns before HOLD rises (0.55 ns to 1.25 ns extracted),
+       which meets C4; at STOP HOLDB falls up to 0.17 ns before GRAMP rises on the
+       schematic, so the clamp closes slightly ahead of the ramp switch, and 0.10 ns to
+       0.28 ns after it extracted; at RST HOLD falls 0.37 ns to 0.61 ns before GRAMP, not
+       the plan's 1 ns; the effect on the held voltage was not run
+     - holds (C4); open (clamp order, low)
+   * - L11
+     - RESET and GDUMP through matched stages (H4)
+     - the same decks
+     - RESET lags GDUMP by 0.48 ns to 0.91 ns on the schematic and 0.69 ns to 1.50 ns
+       extracted, because RESET has one more stage; by H4 this moves the output by half
+       its size, and no row checks reset_lag_ns
+     - open
+   * - L12
+     - skew and its drift, and what the bench measures
+     - the same decks with GDUMP, GRAMP or HOLDB at STOP and GDUMP or RESET at START
+     - drift 0.09 ps/C to 0.13 ps/C with GDUMP at both ends, at most 0.77 ps/C with GRAMP
+       and 1.06 ps/C with HOLDB; the row holds whichever edge is taken, though the two
+       chains are not matched cell for cell
+     - holds
+   * - L13
+     - the checker counts each wrong output and fails on a missing trace
+     - every output at every sample time set to the wrong rail or to mid-rail, and a
+       missing output, a missing time, NaN and an empty value
+     - all 180 single faults counted against their own sequence; each missing or garbled
+       input raises an error; levels are read at sample times only
+     - holds
+   * - L14
+     - the fixed list against the issue
+     - read
+     - all seven cases are present; the list has no STOP less than 3 ns ahead of START, no
+       coinciding edges, no pulse under 1 ns and no supply dip
+     - holds (literal); open (coverage)
