@@ -197,33 +197,55 @@ node while the supply ramps, and no current flows in the start-up branch once th
 runs. The design review, in Current reference core, and Card settings of TCSEL give the
 reasons.
 
+The follower's drain IU is the input of the coarse mirror: 40 self-cascoded pfet units (a
+0.5/0.35 device under a 4/0.35 device, both gates on IU), wide and short so that the
+follower keeps its headroom at ss_1v1_0c. Each of the 19 output units repeats the stack and
+adds a 4/1 outer cascode. The outer cascodes' gate VCO comes from a replica: one output unit
+feeds an nmos mirror that draws a unit current through an input-like stack and a 4/1 diode,
+so every output unit's inner drain sits near IU, where the input unit's does. RTRIM switches
+groups of 3 output units at their outer gates, which are passed VCO or held at AVDD, and
+the 10, 13, 16 or 19 units on VNB give Ic = 10/13, 1, 16/13 and 19/13. The DAC's
+reference is 14 self-cascoded nfet units (1.5/8 under 4/1) on VNB, and 62 fixed units and
+binary groups of 1 to 16 units, each group through a switch, sink IOUT from the ramp core's
+source diode. Coarse mirror and trim DAC gives the reasons, the reach and the open drift.
+
 | Port | Direction | Function |
 |---|---|---|
 | AVDD | supply | 1.1 V to 1.3 V |
 | AVSS | ground | substrate |
 | TCSEL0, TCSEL1 | input | temperature compensation: 0 for the kit's resistor model, 1 to 3 for the model card at 1700, 2000 and 2300 Ohm/sq |
-| IU | output | the reference current, sunk from the mirror input on IU, about 2.2 uA |
+| RTRIM0, RTRIM1 | input | coarse setting, Ic = 10/13, 1, 16/13 or 19/13 for 0 to 3 |
+| TRIM0 to TRIM4 | input | fine code, binary, TRIM4 the msb, 62 + code units |
+| IOUT | output | DAC current, sunk from the source diode, 4.03 uA at RTRIM = 1 and code 16 (tt) |
 | VBC | output | the cascode bias sink, about 1 uA PTAT, down to 0.12 V |
 
-The reference benches (bench/iref.tcl, bench/startup.tcl) put a pfet_01v8_lvt diode 15 um
-by 0.35 um on IU as the mirror input. The iref bench finds the operating point at 0 C,
-27 C and 50 C and the VBC sink at 0.4 V and 0.12 V; the start-up bench ramps AVDD from 0 V
-in 1 us and in 100 us and samples IU every 1 us for 150 us. The tempco_card bench
-(bench/tempco_card.tcl) emulates the card's coefficient through a copy of the resistor
-parameter file with a plain sheet resistance for each temperature, and reads IU at 0 C,
-27 C and 50 C. With the argument `every` it holds every setting's drift at every corner, as
-signoff/tvc_pvt.toml does.
+The benches drive every input from a source of its own and put four pfet_01v8_lvt diodes
+10 um by 8 um, as the ramp core's source diode, from a supply of their own on IOUT, so that
+vdd reads tvc_iref's own current. The iref bench finds the operating point at 0 C, 27 C and
+50 C, at code 16 and every coarse setting, and the VBC sink at 0.4 V and 0.12 V. The
+start-up bench ramps AVDD from 0 V in 1 us and in 100 us and samples IOUT every 1 us for
+150 us. The tempco_card bench emulates the card's coefficient through a copy of the
+resistor parameter file with a plain sheet resistance for each temperature, and reads IU
+and IOUT at 0 C, 27 C and 50 C; with the argument `every` it holds every setting's drift at
+every corner, as signoff/tvc_pvt.toml does. The dac bench sweeps all 32 codes at each
+coarse setting.
 
 | Figure | Meaning |
 |---|---|
-| iref.drift_ppm_per_c | largest \|IU(T) / IU(27 C) - 1\| / \|T - 27 C\| for T = 0 C and 50 C |
+| iref.drift_ppm_per_c | largest \|IU(T) / IU(27 C) - 1\| / \|T - 27 C\| for T = 0 C and 50 C, IU the follower's drain current |
+| iref.iout_drift_ppm_per_c | the same for IOUT at code 16, the worst of the four coarse settings |
 | iref.follower_vds_v | VDS of the native follower at the corner's temperature |
 | iref.vbc_error_pct | \|VBC sink current at 0.12 V / at 0.4 V - 1\| |
-| iref.supply_ua | AVDD current, the follower branch included |
-| startup.settle_us | time after the ramp until IU stays within 1 % of its operating point |
+| iref.supply_ua | tvc_iref's AVDD current at RTRIM = 3 |
+| startup.settle_us | time after the ramp until IOUT stays within 1 % of its operating point |
 | startup.branch_na | current left in the start-up branch 150 us after the ramp |
-| tempco_card.drift_ppm_per_c | the worst drift under the card: setting 2 at 2000 Ohm/sq, and at tt also settings 1 and 3 at 1700 and 2300 Ohm/sq |
+| tempco_card.drift_ppm_per_c | the worst drift of IU under the card: setting 2 at 2000 Ohm/sq, and at tt also settings 1 and 3 at 1700 and 2300 Ohm/sq |
+| tempco_card.iout_drift_ppm_per_c | the same for IOUT at code 16, the worst of the four coarse settings |
 | tempco_card.match_pct | the worst \|IU(27 C) of setting 1, 2 or 3 / IU(27 C) of setting 0 - 1\|, each at the setting's own sheet resistance |
+| dac.coarse_error_pct | the worst \|IOUT(RTRIM) / IOUT(RTRIM = 1) / drawn ratio - 1\| at code 16 |
+| dac.least_step_lsb | the least rise between consecutive codes over the mean step, the worst coarse setting |
+| dac.span | IOUT at RTRIM = 3 and code 31 over IOUT at RTRIM = 0 and code 0 |
+| dac.iout_ua | IOUT at RTRIM = 1 and code 16 |
 
 ## guard_ring and nwell_shield
 
