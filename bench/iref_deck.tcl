@@ -3,6 +3,8 @@ namespace eval iref {
     variable coarse_ratios [list 0 [expr {10 / 13.0}] 2 [expr {16 / 13.0}] 3 [expr {19 / 13.0}]]
     variable default_rtrim 1
     variable default_code 16
+    # a drift of 150 ppm/C is 0.35 % over 23 C, within the op's default reltol of 1e-3
+    variable dc_options "reltol=1e-6 abstol=1e-15 vntol=1e-9"
 }
 
 # tvc_iref with every static input on a source of its own, and a diode of four 10/8 pfets
@@ -11,8 +13,12 @@ namespace eval iref {
 proc iref::deck {path title header netlist vdd nodesets {supply ""}} {
     variable default_rtrim
     variable default_code
+    variable dc_options
+    set options $dc_options
     if {$supply eq ""} {
         set supply "dc $vdd"
+    } else {
+        set options ""
     }
     set out [open $path w]
     puts $out "* $title"
@@ -35,6 +41,9 @@ proc iref::deck {path title header netlist vdd nodesets {supply ""}} {
     puts $out "vout diode iout 0"
     puts $out "vvbc vbc 0 0.4"
     puts $out "xdut avdd 0 tcsel0 tcsel1 rtrim0 rtrim1 trim0 trim1 trim2 trim3 trim4 iout vbc tvc_iref"
+    if {$options ne ""} {
+        puts $out ".option $options"
+    }
     puts $out ".nodeset $nodesets"
     puts $out ".end"
     close $out

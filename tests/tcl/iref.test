@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root bench iref_figures.tcl]
+source [file join $root bench iref_deck.tcl]
 
 proc ppm {value} {
     format %.1f $value
@@ -142,6 +143,24 @@ test iref-running-3 {a follower source above the supply fails} -body {
 test iref-running-4 {a garbled voltage fails} -body {
     iref::running 2.1e-6 - 1.2
 } -returnCodes error -result {iref: '-' is not a number}
+
+# decks
+
+proc deck_text {supply} {
+    set path [file join [::tcltest::temporaryDirectory] iref_deck_[pid].spice]
+    iref::deck $path title header.spice cells.spice 1.2 "v(xdut.vn2)=0.58" {*}$supply
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    file delete $path
+    return $text
+}
+
+test iref-deck-1 {an operating point deck carries tight tolerances, a ramped supply does not} -body {
+    list [regexp -line {^\.option reltol=1e-6 } [deck_text {}]] \
+        [regexp -line {^\.option } [deck_text [list "dc 1.2 pwl(0 0 1u 1.2)"]]] \
+        [regexp -line {^vdd avdd 0 dc 1.2$} [deck_text {}]]
+} -result {1 0 1}
 
 cleanupTests
 
