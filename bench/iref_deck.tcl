@@ -1,6 +1,6 @@
 namespace eval iref {
-    # drawn coarse ratios against setting 1: 10, 13, 16 and 19 output units
-    variable coarse_ratios [list 0 [expr {10 / 13.0}] 2 [expr {16 / 13.0}] 3 [expr {19 / 13.0}]]
+    # drawn coarse ratios against setting 1: 17, 13, 11 and 9 dac reference units on VNB
+    variable coarse_ratios [list 0 [expr {13 / 17.0}] 2 [expr {13 / 11.0}] 3 [expr {13 / 9.0}]]
     variable default_rtrim 1
     variable default_code 16
     # a drift of 150 ppm/C is 0.35 % over 23 C, within the op's default reltol of 1e-3
