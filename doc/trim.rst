@@ -1,103 +1,148 @@
 Coarse mirror and trim DAC
 ==========================
 
-The ramp current is IOUT = Ic x Iu x (62 + code). The coarse mirror copies IU, the follower's
-drain current, into the DAC's reference VNB, and RTRIM sets Ic by switching groups of the
-mirror's output units, so the reference core runs at one current density at every setting
-(T1). The DAC copies VNB into 62 fixed units and binary groups of 1, 2, 4, 8 and 16 units.
+The ramp current is IOUT = Ic x Iu x (62 + code). The coarse mirror copies 3/10 of IU, the
+follower's drain current, into the DAC's reference node VNB. There the current is shared by
+17, 13, 11 or 9 reference units, chosen by RTRIM, so the unit current Iu and with it every
+output unit's current scale by Ic = 13 / N. The reference core and the coarse mirror run at
+one operating point at every setting (T1). The DAC copies VNB into 62 fixed units and
+binary groups of 1, 2, 4, 8 and 16 units, and every DAC unit, reference or output, is the
+same series stack.
 
 .. list-table:: Coarse settings
    :header-rows: 1
 
    * - RTRIM
-     - Output units on VNB
+     - Reference units on VNB
      - Ic, drawn
      - Plan
    * - 0
-     - 10
-     - 0.769
+     - 17
+     - 0.765
      - 0.77
    * - 1
      - 13
      - 1
      - 1.0
    * - 2
-     - 16
-     - 1.231
+     - 11
+     - 1.182
      - 1.21
    * - 3
-     - 19
-     - 1.462
+     - 9
+     - 1.444
      - 1.47
 
-Equal groups of three units give the ratios with 19 output units. A group is on for
-RTRIM >= 1, >= 2 and = 3, through transmission gates that pass the outer cascode's gate
-bias VCO, and an off group's gate is held at AVDD by long pfets. A switch in series with a
-group would leave too little headroom: with the outputs on VNB at about 0.5 V, an nfet switch
-has 0.6 V of gate drive at ss_1v1_0c, and a first design with such switches gave 0.40 of IU
-instead of 0.47 at RTRIM = 3.
+Nine reference units are always on. Groups of 2, 2 and 4 units join them for RTRIM <= 2,
+RTRIM <= 1 and RTRIM = 0. A group is switched at its gates, which an nfet 0.42/4 passes VNB
+or pulls to AVSS, while its drains stay on VNB. No switch carries the reference current,
+and an off group is a stack of two off devices. The decode uses the project's logic cells
+(a nand, a nor and three inverters). Setting 2 lies 2.3 % below the plan's ratio and
+setting 3 1.8 % below it. The overlap of adjacent settings and the reach (below) set how
+close the ratios must be, and both hold.
 
 Iu was set so that IOUT is 4.04 uA at RTRIM = 1 and code 16 at tt: the extracted tvc_ramp
 gave 1.106 mV/ns with 3.72 uA into its source diode, and 3.72 x 1.2 / 1.106 = 4.04 uA gives
-1.2 mV/ns. With 40 input units and 14 reference units the schematic gives 4.03 uA (dac
+1.2 mV/ns. The mirror ratio 3/10 with 13 reference units gives 3.99 uA on the schematic (dac
 bench at tt), and a unit test compares the bench's figure with the hand value.
 
 Coarse mirror
 -------------
 
-The mirror's input must be a wide pfet at L = 0.35 um, because the follower keeps only
-0.149 V of VDS at ss_1v1_0c with 40 units of 0.5 um (the row's minimum is 0.1 V); an input
-at L = 1 um needs 0.57 V to 0.61 V of VSG there, against 0.42 V at 0.35 um. A pfet_01v8_lvt
-at L = 0.35 um in weak inversion changes its current by about 2 % for each 10 mV of VSD
-(probe of a 20/0.35 device at 2.2 uA), so an output unit must see the input unit's drain
-voltage within a few mV. Four structures were simulated on the schematic at tt.
+The follower leaves the mirror input little room at ss_1v1_0c. Its source sits near 0.51 V,
+so IU may fall no lower than about 0.61 V (row iref_headroom). A diode-connected pfet input
+at L = 1 um or longer needs 0.57 V to 0.78 V of VSG there, so the first design used wide
+self-cascoded units at L = 0.35 um. These failed at ff_1v3_50c: the units ran at a VSG of
+0.10 V at 50 C, deep in weak inversion, and a 20 mV difference in drain voltage between input
+and output changed the copy by 5 % through drain-induced barrier lowering. The 0.5/0.35
+devices also mismatched by about 8 % (sd of the coarse ratio over 10 seeds at tt).
 
-.. list-table:: Coarse mirror structures (schematic, tt, coarse current over IU, 13/40 drawn)
+The input is therefore no longer a diode. Ten pfet 4/4 units sit on IU with their gate PG
+driven by a five-transistor amplifier (nfet pair 2/2, pfet load 1/4, tail 0.42/8 on the PTAT
+gate VN2) that holds IU at VREF. VREF is two thirds of AVDD, from three pfet 0.42/20 diodes
+in series, each in a well on its own source. The units then keep 0.37 V to 0.43 V of VSD at
+every corner, and PG goes wherever the current needs it (0.47 V at ss_1v1_0c, 0.92 V at
+ff_1v3_50c). Two 6.92 um by 6.92 um MIM capacitors from IU to PG split the loop's poles: the
+amplifier's output is the dominant pole and IU, a high-impedance node, is moved up by the
+pfets' transconductance.
+
+Three output units on OD feed VNB through a pfet cascode 20/0.35. A second amplifier of the
+same design holds OD at IU through the cascode's gate VC, which carries one MIM capacitor to
+AVDD. The output units thus see the input units' terminal voltages exactly, and the copy
+does not depend on their output conductance. With the cascode's gate on a fixed third of
+AVDD instead, OD moved with the cascode's VSG over temperature and the copy drifted by
+0.9 % from 0 C to 50 C at ss_1v1_0c.
+
+.. list-table:: Coarse mirror output over input unit current (schematic, RTRIM = 1, code 16, 0 C / 27 C / 50 C)
    :header-rows: 1
 
    * - Structure
-     - 0 C
-     - 27 C
-     - 50 C
-     - 1.1 V
-     - 1.3 V
-   * - cascode gates on FS
-     - 0.368
-     - 0.381
-     - 0.396
-     - 0.374
-     - 0.388
-   * - outer cascode gates on VP2
-     - 0.329
-     - 0.343
-     - 0.357
-     - 0.342
-     - 0.344
-   * - replica, feed through a 0.42/4 nmos mirror
-     - 0.324
-     - 0.327
-     - 0.331
-     - 0.325
-     - 0.328
-   * - replica, outer cascodes at L = 1 um (built)
-     - 0.323
-     - 0.323
-     - 0.323
-     - 0.322
-     - 0.324
+     - tt
+     - ss_1v1_0c
+     - ff_1v3_50c
+   * - self-cascoded 0.5/0.35 units, replica-biased 4/1 outer cascodes (first design)
+     - not read
+     - not read
+     - 1.012 / 1.030 / 1.071
+   * - 4/4 units, input held at VREF, cascode gate on AVDD / 3
+     - 1.003 / 1.006 / 1.007
+     - 0.993 / 0.998 / 1.001
+     - 1.008 / 1.010 / 1.011
+   * - 4/4 units, input held at VREF, OD held at IU (built)
+     - 1.000 / 1.000 / 1.000
+     - 0.999 / 1.000 / 1.000
+     - 1.000 / 1.000 / 1.000
 
-Each unit is self-cascoded (a 0.5/0.35 device under a 4/0.35 device with the same gate), so
-the lower device sits at about 80 mV of VSD on both sides. The output unit adds a 4/1 outer
-cascode whose gate VCO comes from a replica: one more output unit feeds an nmos mirror that
-draws its current through an input-like stack and a 4/1 diode, which puts VCO one outer
-cascode's VSG below a copy of IU.
+The two amplifiers draw about 0.13 uA each from VN2's copies, and tvc_iref's AVDD current at
+RTRIM = 3 is 4.19 uA to 4.25 uA on the schematic, under the 5 uA of iref_current. A 20 mV
+step of AVDD and a 20 nA pulse into IU settled without ringing at all three corners (transient
+on the schematic, IOUT within 0.2 % of its final value after the step). The loops' phase
+margin was not computed with a broken loop.
 
 Trim DAC
 --------
 
-Every DAC unit is a 1.5/8 nfet under a 4/1 nfet with both gates on VNB, the reference units
-diode-connected on VNB, and the units in four common-centroid rows with dummies at both
-ends. Each binary group reaches IOUT through an nfet 1/0.35 switch driven by its TRIM bit.
+Every DAC unit is a 1.5/8 nfet under an 8/4 nfet with both gates on VNB (the reference
+groups' gates on their switched nodes). The reference units' drains are on VNB, the fixed
+units' on IOUT and each binary group's on a node that an nfet 1/0.35 switch, driven by its
+TRIM bit, joins to IOUT. The units stand in four common-centroid rows with dummies at both
+ends.
+
+The output units' drains sit at IOUT, 0.36 V at ss_1v1_0c to 0.72 V at ff_1v3_50c, and the
+reference units' at VNB, 0.43 V to 0.48 V. The upper device must hold the lower one's drain
+still against that difference, and its length was set by the ratio of an output unit's
+current to a reference unit's from 0 C to 50 C.
+
+.. list-table:: Output unit over reference unit, change from 0 C to 50 C (schematic, RTRIM = 1, code 16)
+   :header-rows: 1
+
+   * - Upper device
+     - tt
+     - ss_1v1_0c
+     - ff_1v3_50c
+   * - 4/2
+     - +0.22 %
+     - +0.31 %
+     - +0.14 %
+   * - 8/2
+     - +0.09 %
+     - +0.13 %
+     - +0.05 %
+   * - 8/4 (built)
+     - +0.07 %
+     - +0.08 %
+     - +0.05 %
+
+A 16/4 upper device found a second operating point at ff_1v3_50c and 0 C. An off binary group
+is cut from IOUT rather than steered to AVDD: steering kept up to 31 units' current flowing
+from AVDD, about 1.1 uA at code 16, which would take tvc_iref's current past 5 uA.
+
+With trim bit 4 drawn with 8 units (tests/faults/trim_msb_halved.patch), code 16 gives 70
+units against 77 at code 15, and iref_dac_monotonic fails. The fault entry
+trim_msb_halved_monotonic runs it.
+
+Results
+-------
 
 The figures below are from `signoff run signoff/tvc.toml` on the extracted tvc_iref.
 
@@ -125,45 +170,45 @@ The figures below are from `signoff run signoff/tvc.toml` on the extracted tvc_i
      - FF_STEP
      - FF_SPAN
 
-With trim bit 4 drawn with 8 units (tests/faults/trim_msb_halved.patch), code 16 gives 70
-units against 77 at code 15, and iref_dac_monotonic fails; the fault entry
-trim_msb_halved_monotonic runs it.
-
-Drift of IOUT
--------------
-
-The rows iref_tempco_coarse and iref_tempco_card_coarse hold the drift of IOUT at every
-coarse setting, and both are missed: the chain adds 100 ppm/C to 250 ppm/C to IU's own drift.
-The follower's current IU keeps its drift (iref_tempco_model and iref_tempco_card, met).
-
-.. list-table:: Drift of IOUT, extracted (ppm/C, the worst coarse setting)
+.. list-table:: Drift, extracted (ppm/C; IOUT the worst coarse setting)
    :header-rows: 1
 
    * - Corner
      - IU, TCSEL = 0
      - IOUT, TCSEL = 0
+     - IU under the card
      - IOUT under the card
    * - tt
      - TT_IU
      - TT_DRIFT
+     - TT_CIU
      - TT_CARD
    * - ss_1v1_0c
      - SS_IU
      - SS_DRIFT
+     - SS_CIU
      - SS_CARD
    * - ff_1v3_50c
      - FF_IU
      - FF_DRIFT
+     - FF_CIU
      - FF_CARD
 
-The replica holds the output units' inner drain within a few mV of IU at tt, but its feed
-mirror, the outer cascodes' own VSD (the replica's diode sits at its VSG, the outputs at
-0.3 V to 0.5 V) and the DAC units' output conductance (IOUT moves from 0.50 V to 0.58 V
-over temperature while VNB falls) each leave a drift of 20 ppm/C to 100 ppm/C that grows
-with temperature. The attempts below were simulated on the schematic with 39 input units
-at RTRIM = 1 and code 16, from 27 C to 0 C and to 50 C.
+The chain from IU to IOUT adds 5 ppm/C to 30 ppm/C to IU's own drift, so IOUT's drift at
+ss_1v1_0c follows the core's (IU rises by 122 ppm/C from 27 C to 50 C there). The benches
+find each operating point at a reltol of 1e-6. At the default 1e-3 the follower's current
+moved by up to 0.3 % with the load on IU, which is as much as the drift being measured; the
+first design's IU read 178 ppm/C at ff_1v3_50c that way and 114 ppm/C at 1e-6.
 
-.. list-table:: Attempts on the drift of IOUT (schematic, ppm/C to 0 C / to 50 C)
+Drift attempts on the first design
+----------------------------------
+
+The first design (self-cascoded pfet units at L = 0.35 um, replica-biased outer cascodes,
+RTRIM switching groups of output units at their outer gates) missed the drift rows. The
+attempts below were simulated on its schematic with 39 input units at RTRIM = 1 and code 16,
+from 27 C to 0 C and to 50 C, at the default reltol.
+
+.. list-table:: Attempts on the drift of IOUT, first design (schematic, ppm/C to 0 C / to 50 C)
    :header-rows: 1
 
    * - Attempt
@@ -191,22 +236,24 @@ at RTRIM = 1 and code 16, from 27 C to 0 C and to 50 C.
      - +155 / +179
      - missed
 
-No passive structure met 150 ppm/C at both corners: the outer cascode must be long to keep
-its own VSD out of the copy, and short to leave the feed mirror its headroom at ss_1v1_0c.
-A regulated outer cascode, an amplifier that holds one output unit's inner drain at IU, is
-the next attempt and is not drawn.
+Its signoff run gave up to 2243 ppm/C for IOUT at ff_1v3_50c. The off groups' 4/1 outer
+cascodes leaked about 1 nA each into VNB at 50 C against 57 nA a unit, and the output units'
+drains sat 20 mV from the input's. The present design takes RTRIM to the nfet reference,
+where an off group is two stacked off devices, and replaces the replica by the output
+amplifier.
 
 Reach
 -----
 
-Coarse and fine together reach untrimmed slopes from 78 / (19/13 x 93) = 0.574 to
-78 / (10/13 x 62) = 1.635 times the target, with the drawn ratios, and the windows of
-adjacent settings overlap. The spread of IOUT at RTRIM = 1 and code 16 over process and
-supply at 27 C and nominal passives was simulated on the schematic (tt, ss and ff at 1.1 V,
-1.2 V and 1.3 V) for every TCSEL setting. The card settings add the worst measured match
-against setting 0 (3.54 %, iref_tcsel_match at ff_1v3_50c). The passive spread (-24 % to
-+35 %) is the plan's probe figure and was not rerun; mismatch (3 %), temperature (0.5 %) and
-the ramp core (0.5 %) are the plan's budgets.
+Coarse and fine together reach untrimmed slopes from 78 / (13/9 x 93) = 0.581 to
+78 / (13/17 x 62) = 1.645 times the target, with the drawn ratios, and the windows of
+adjacent settings overlap (adjacent ratios 1.31, 1.18 and 1.22 against the fine range's
+1.5). The spread of IOUT at RTRIM = 1 and code 16 over process and supply at 27 C and
+nominal passives was simulated on the schematic (tt, ss and ff at 1.1 V, 1.2 V and 1.3 V)
+for every TCSEL setting. The card settings add the worst measured match against setting 0
+(3.54 %, iref_tcsel_match at ff_1v3_50c). The passive spread (-24 % to +35 %) is the plan's
+probe figure and was not rerun; temperature (0.5 %) and the ramp core (0.5 %) are the plan's
+budgets, and mismatch is MISMATCH_TERM.
 
 .. list-table:: Reach against the stacked spreads
    :header-rows: 1
@@ -217,34 +264,10 @@ the ramp core (0.5 %) are the plan's budgets.
      - Reach left, slow end
      - Fastest stack
      - Reach left, fast end
-   * - 0
-     - -3.0 % to +4.9 %
-     - 0.708
-     - 23 %
-     - 1.473
-     - 11 %
-   * - 1
-     - -3.0 % to +3.9 %
-     - 0.682
-     - 19 %
-     - 1.511
-     - 8 %
-   * - 2
-     - -2.7 % to +3.6 %
-     - 0.685
-     - 19 %
-     - 1.506
-     - 9 %
-   * - 3
-     - -3.1 % to +4.0 %
-     - 0.682
-     - 19 %
-     - 1.513
-     - 8 %
+REACH_ROWS
 
-The slowest stack is 0.76 x (1 + the lowest spread) x 0.97 x 0.995 x 0.995, with a further
-0.9646 for the card settings, and the fastest 1.35 x (1 + the highest spread) x 1.03 x
-1.005 x 1.005, with a further 1.0354 for the card settings. Every setting keeps at least 8 %
-of reach at both ends, against the 3 % asked, so the coarse ratios stay as drawn. The
-measured ratios move the top of the reach by 0.6 % at most (RTRIM = 0 reads 0.7735 of
-RTRIM = 1 at ff_1v3_50c).
+The slowest stack is 0.76 x (1 + the lowest spread) x (1 - the mismatch term) x 0.995 x
+0.995, with a further 0.9646 for the card settings, and the fastest 1.35 x (1 + the highest
+spread) x (1 + the mismatch term) x 1.005 x 1.005, with a further 1.0354 for the card
+settings. The reach left is 1.722 x the slowest stack - 1 at the slow end and
+1 / (0.608 x the fastest stack) - 1 at the fast end.

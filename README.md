@@ -197,37 +197,36 @@ node while the supply ramps, and no current flows in the start-up branch once th
 runs. The design review, in Current reference core, and Card settings of TCSEL give the
 reasons.
 
-The follower's drain IU is the input of the coarse mirror: 40 self-cascoded pfet units (a
-0.5/0.35 device under a 4/0.35 device, both gates on IU), wide and short so that the
-follower keeps its headroom at ss_1v1_0c. Each of the 19 output units repeats the stack and
-adds a 4/1 outer cascode. The outer cascodes' gate VCO comes from a replica: one output unit
-feeds an nmos mirror that draws a unit current through an input-like stack and a 4/1 diode,
-so every output unit's inner drain sits near IU, where the input unit's does. RTRIM switches
-groups of 3 output units at their outer gates, which are passed VCO or held at AVDD, and
-the 10, 13, 16 or 19 units on VNB give Ic = 10/13, 1, 16/13 and 19/13. The DAC's
-reference is 14 self-cascoded nfet units (1.5/8 under 4/1) on VNB, and 62 fixed units and
-binary groups of 1 to 16 units, each group through a switch, sink IOUT from the ramp core's
-source diode. Coarse mirror and trim DAC gives the reasons, the reach and the open drift.
+The follower's drain IU is the input of the coarse mirror: ten pfet 4/4 units whose gate is
+driven by an amplifier that holds IU at two thirds of AVDD, so that the follower keeps its
+headroom and the units their VSD at every corner. Three output units copy 3/10 of IU into
+the DAC's reference node VNB through a cascode, and a second amplifier holds their drains at
+IU through the cascode's gate. RTRIM sets how many of 17 reference units share that current
+(17, 13, 11 or 9, switched at their gates), which gives Ic = 13/17, 1, 13/11 and 13/9. Every
+DAC unit is a 1.5/8 nfet under an 8/4 nfet. The 62 fixed units and binary groups of 1 to 16
+units, each group through a switch, sink IOUT from the ramp core's source diode. Coarse
+mirror and trim DAC gives the reasons and the reach.
 
 | Port | Direction | Function |
 |---|---|---|
 | AVDD | supply | 1.1 V to 1.3 V |
 | AVSS | ground | substrate |
 | TCSEL0, TCSEL1 | input | temperature compensation: 0 for the kit's resistor model, 1 to 3 for the model card at 1700, 2000 and 2300 Ohm/sq |
-| RTRIM0, RTRIM1 | input | coarse setting, Ic = 10/13, 1, 16/13 or 19/13 for 0 to 3 |
+| RTRIM0, RTRIM1 | input | coarse setting, Ic = 13/17, 1, 13/11 or 13/9 for 0 to 3 |
 | TRIM0 to TRIM4 | input | fine code, binary, TRIM4 the msb, 62 + code units |
-| IOUT | output | DAC current, sunk from the source diode, 4.03 uA at RTRIM = 1 and code 16 (tt) |
+| IOUT | output | DAC current, sunk from the source diode, about 4 uA at RTRIM = 1 and code 16 (tt) |
 | VBC | output | the cascode bias sink, about 1 uA PTAT, down to 0.12 V |
 
-The benches drive every input from a source of its own and put four pfet_01v8_lvt diodes
-10 um by 8 um, as the ramp core's source diode, from a supply of their own on IOUT, so that
-vdd reads tvc_iref's own current. The iref bench finds the operating point at 0 C, 27 C and
-50 C, at code 16 and every coarse setting, and the VBC sink at 0.4 V and 0.12 V. The
-start-up bench ramps AVDD from 0 V in 1 us and in 100 us and samples IOUT every 1 us for
-150 us. The tempco_card bench emulates the card's coefficient through a copy of the
-resistor parameter file with a plain sheet resistance for each temperature, and reads IU
-and IOUT at 0 C, 27 C and 50 C; with the argument `every` it holds every setting's drift at
-every corner, as signoff/tvc_pvt.toml does. The dac bench sweeps all 32 codes at each
+The benches drive every input from a source of its own and put four pfet_01v8_lvt diodes 10
+um by 8 um, as the ramp core's source diode, from a supply of their own on IOUT, so that vdd
+reads tvc_iref's own current. Operating points are found at a reltol of 1e-6, because the
+drift of 150 ppm/C over 23 C is within the default 1e-3. The iref bench finds the operating
+point at 0 C, 27 C and 50 C, at code 16 and every coarse setting, and the VBC sink at 0.4 V
+and 0.12 V. The start-up bench ramps AVDD from 0 V in 1 us and in 100 us and samples IOUT
+every 1 us for 150 us. The tempco_card bench emulates the card's coefficient through a copy
+of the resistor parameter file with a plain sheet resistance for each temperature, and reads
+IU and IOUT at 0 C, 27 C and 50 C; with the argument `every` it holds every setting's drift
+at every corner, as signoff/tvc_pvt.toml does. The dac bench sweeps all 32 codes at each
 coarse setting.
 
 | Figure | Meaning |
