@@ -1016,3 +1016,59 @@ ss_1v1_0c; L6 refutes that.
      - all seven cases are present; the list has no STOP less than 3 ns ahead of START, no
        coinciding edges, no pulse under 1 ns and no supply dip
      - holds (literal); open (coverage)
+
+Coarse mirror and trim DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan asks for a coarse mirror that switches mirror units (T1) and a DAC of 62 fixed and
+31 binary units. The built design departs from it in two ways, for the reasons in Coarse
+mirror and trim DAC. The coarse mirror's input is held at two thirds of AVDD by an
+amplifier on its gate instead of being diode-connected, and its output is held at the
+input's drain voltage by a second amplifier. RTRIM switches the number of DAC reference
+units (17, 13, 11 or 9) instead of mirror output units, so the drawn ratios are 13/17,
+13/11 and 13/9 against the plan's 0.77, 1.21 and 1.47. The reference core's operating point
+still does not change with RTRIM.
+
+Review of the first design
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A reader who had no part in the first design (self-cascoded 0.5/0.35 pfet units, 40 on IU
+and 19 outputs under replica-biased 4/1 outer cascodes, RTRIM switching groups of 3 outputs
+at their outer gates, DAC units 1.5/8 under 4/1) reviewed it at commit e6c0738 on the
+schematic, with the iref, dac and tempco_card benches at the three CI corners, decks of
+their own and kit mismatch with seeds 1 to 10 at tt. Its findings are condensed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Finding
+     - Evidence
+     - What was done
+   * - the off groups' outer cascodes leak into VNB at 50 C
+     - about 1 nA each at ff_1v3_50c against 57 nA a unit; +490 ppm/C on IOUT at
+       RTRIM = 0 and 0.95 % of coarse error at ff_1v3_50c
+     - RTRIM moved to the nfet reference, an off group is two stacked off devices
+   * - the self-cascode's lower device is in triode at ff_1v3_50c
+     - 50 mV to 55 mV of VSD; drift of the coarse copy +716 ppm/C to 0 C and +1672 ppm/C
+       to 50 C at ff_1v3_50c
+     - pfet 4/4 units at 0.37 V to 0.43 V of VSD, input held at VREF
+   * - the 0.5/0.35 units mismatch
+     - sd of the coarse ratio 8 % (10 seeds at tt); iref_coarse missed in 10 of 10 seeds
+       and iref_dac_span in 4
+     - coarse ratios now set by DAC units 1.5/8; see the review of the built design
+   * - the reach table's mismatch term is out of date
+     - the 3 % budget is below the measured spread; the ends move by about 1 %
+     - reach redone with the built design's measured mismatch
+   * - DAC matching
+     - sd 0.92 %, msb step 1.014 LSB with sd 0.168 LSB
+     - accepted
+   * - headroom at ss_1v1_0c, RTRIM = 3, code 31
+     - IOUT 0.267 V, enough; VCO 0.091 V, the feed mirror at its limit
+     - feed mirror and replica removed
+   * - DAC output conductance
+     - 58 ppm/C to 96 ppm/C on IOUT from IOUT's own movement with temperature
+     - upper device 8/4
+   * - tvc_iref extracted with capacitance only, the shield inside res_array
+     - read
+     - accepted
