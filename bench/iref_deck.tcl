@@ -1,10 +1,12 @@
 namespace eval iref {
-    # drawn coarse ratios against setting 1: 17, 13, 11 and 9 dac reference units on VNB
-    variable coarse_ratios [list 0 [expr {13 / 17.0}] 2 [expr {13 / 11.0}] 3 [expr {13 / 9.0}]]
+    # drawn coarse ratios against setting 1: 19, 13, 10 and 8 dac reference units on VNB
+    variable coarse_ratios [list 0 [expr {13 / 19.0}] 2 [expr {13 / 10.0}] 3 [expr {13 / 8.0}]]
     variable default_rtrim 1
     variable default_code 16
     # a drift of 150 ppm/C is 0.35 % over 23 C, within the op's default reltol of 1e-3
     variable dc_options "reltol=1e-6 abstol=1e-15 vntol=1e-9"
+    # trapezoidal integration leaves IOUT alternating between two values after the ramp
+    variable ramp_options "method=gear"
 }
 
 # tvc_iref with every static input on a source of its own, and a diode of four 10/8 pfets
@@ -14,11 +16,12 @@ proc iref::deck {path title header netlist vdd nodesets {supply ""}} {
     variable default_rtrim
     variable default_code
     variable dc_options
+    variable ramp_options
     set options $dc_options
     if {$supply eq ""} {
         set supply "dc $vdd"
     } else {
-        set options ""
+        set options $ramp_options
     }
     set out [open $path w]
     puts $out "* $title"

@@ -86,9 +86,9 @@ xmi8 IU PG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xmi9 IU PG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xmi10 IU PG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 * VREF at two thirds of AVDD: three pfet diodes, each in a well on its source
-xv1 VREF VREF AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xv2 VM VM VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xv3 AVSS AVSS VM VM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xv1 VREF VREF AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+xv2 VM VM VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+xv3 AVSS AVSS VM VM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 * input amplifier: nfet pair on IU and VREF, output PG, miller capacitors from IU
 xat AT VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 xa1 AD IU AT AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
@@ -101,15 +101,15 @@ xcc2 IU PG sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xmo1 OD PG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xmo2 OD PG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xmo3 OD PG AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-* output amplifier: holds OD at IU through the cascode gate VC
+* output amplifier: holds OD at IU through the gate VC of a cascode in a well on OD
 xbt BT VN2 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 xb1 BD IU BT AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 xb2 VC OD BT AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 xm1l BD BD AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 xm2l VC BD AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 xcv VC AVDD sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xmc VNB VC OD AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35
-* dac reference: 9 units on VNB, and groups of 2, 2 and 4 whose gates RTRIM passes VNB or AVSS
+xmc VNB VC OD OD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35
+* dac reference: 8 units on VNB, and groups of 2, 3 and 6 whose gates RTRIM passes VNB or AVSS
 xrn1a RN1A VNB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrn1b VNB VNB RN1A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xrn2a RN2A VNB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
@@ -126,8 +126,6 @@ xrn7a RN7A VNB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrn7b VNB VNB RN7A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xrn8a RN8A VNB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrn8b VNB VNB RN8A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
-xrn9a RN9A VNB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
-xrn9b VNB VNB RN9A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xra1a RA1A VGA AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xra1b VNB VGA RA1A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xra2a RA2A VGA AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
@@ -136,6 +134,8 @@ xrb1a RB1A VGB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrb1b VNB VGB RB1A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xrb2a RB2A VGB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrb2b VNB VGB RB2A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xrb3a RB3A VGB AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
+xrb3b VNB VGB RB3A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xrc1a RC1A VGC AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrc1b VNB VGC RC1A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xrc2a RC2A VGC AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
@@ -144,6 +144,10 @@ xrc3a RC3A VGC AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrc3b VNB VGC RC3A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 xrc4a RC4A VGC AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
 xrc4b VNB VGC RC4A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xrc5a RC5A VGC AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
+xrc5b VNB VGC RC5A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
+xrc6a RC6A VGC AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=8
+xrc6b VNB VGC RC6A AVSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4
 * rtrim decode: group A on for RTRIM <= 2, B for RTRIM <= 1, C for RTRIM = 0
 xea AVDD AVSS RTRIM0 RTRIM1 EA logic_nand2
 xeab AVDD AVSS EA EAB logic_inv
