@@ -1,18 +1,18 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798026561
+timestamp 1798044112
 << checkpaint >>
-rect -1360 1717 1360 1748
-rect -1418 1498 1418 1717
+rect -1660 2117 1660 2148
+rect -1718 1498 1718 2117
 rect -2060 1467 2060 1498
 rect -2118 1317 2118 1467
-rect -2118 -2117 2488 1317
-rect 97882 -2117 102488 1317
-rect -2112 -3291 454 -2117
+rect -2118 -2917 3088 1317
+rect 97882 -2917 103088 1317
+rect -2118 -3291 2488 -2917
 << nmoslvt >>
 rect -800 -331 800 -31
-rect 970 -831 1170 -31
+rect 970 -1631 1770 -31
 << ndiff >>
 rect -858 -43 -800 -31
 rect -858 -319 -846 -43
@@ -23,58 +23,58 @@ rect 800 -319 812 -43
 rect 846 -319 858 -43
 rect 800 -331 858 -319
 rect 912 -43 970 -31
-rect 912 -819 924 -43
-rect 958 -819 970 -43
-rect 912 -831 970 -819
-rect 1170 -43 1228 -31
-rect 1170 -819 1182 -43
-rect 1216 -819 1228 -43
-rect 1170 -831 1228 -819
+rect 912 -1619 924 -43
+rect 958 -1619 970 -43
+rect 912 -1631 970 -1619
+rect 1770 -43 1828 -31
+rect 1770 -1619 1782 -43
+rect 1816 -1619 1828 -43
+rect 1770 -1631 1828 -1619
 << ndiffc >>
 rect -846 -319 -812 -43
 rect 812 -319 846 -43
-rect 924 -819 958 -43
-rect 1182 -819 1216 -43
+rect 924 -1619 958 -43
+rect 1782 -1619 1816 -43
 << poly >>
 rect -800 41 800 57
 rect -800 7 -784 41
 rect 784 7 800 41
 rect -800 -31 800 7
-rect 970 41 1170 57
+rect 970 41 1770 57
 rect 970 7 986 41
-rect 1154 7 1170 41
-rect 970 -31 1170 7
+rect 1754 7 1770 41
+rect 970 -31 1770 7
 rect -800 -357 800 -331
-rect 970 -857 1170 -831
+rect 970 -1657 1770 -1631
 << polycont >>
 rect -784 7 784 41
-rect 986 7 1154 41
+rect 986 7 1754 41
 << locali >>
 rect -800 7 -784 41
 rect 784 7 800 41
 rect 970 7 986 41
-rect 1154 7 1170 41
+rect 1754 7 1770 41
 rect -846 -43 -812 -27
 rect -846 -335 -812 -319
 rect 812 -43 846 -27
 rect 812 -335 846 -319
 rect 924 -43 958 -27
-rect 924 -835 958 -819
-rect 1182 -43 1216 -27
-rect 1182 -835 1216 -819
+rect 924 -1635 958 -1619
+rect 1782 -43 1816 -27
+rect 1782 -1635 1816 -1619
 << viali >>
 rect -784 7 784 41
-rect 986 7 1154 41
+rect 986 7 1754 41
 rect -846 -319 -812 -43
 rect 812 -319 846 -43
-rect 924 -819 958 -43
-rect 1182 -819 1216 -43
+rect 924 -1619 958 -43
+rect 1782 -1619 1816 -43
 << metal1 >>
-rect -852 41 1222 47
+rect -852 41 1822 47
 rect -852 7 -784 41
 rect 784 7 986 41
-rect 1154 7 1222 41
-rect -852 -43 1222 7
+rect 1754 7 1822 41
+rect -852 -43 1822 7
 rect -852 -319 -846 -43
 rect -812 -95 812 -43
 rect -812 -319 -806 -95
@@ -83,15 +83,15 @@ rect 806 -319 812 -95
 rect 846 -95 924 -43
 rect 846 -319 852 -95
 rect 806 -331 852 -319
-rect 918 -819 924 -95
-rect 958 -95 1182 -43
-rect 958 -819 964 -95
-rect 918 -831 964 -819
-rect 1176 -819 1182 -95
-rect 1216 -819 1222 -43
-rect 1176 -831 1222 -819
+rect 918 -1619 924 -95
+rect 958 -95 1782 -43
+rect 958 -1619 964 -95
+rect 918 -1631 964 -1619
+rect 1776 -1619 1782 -95
+rect 1816 -1619 1822 -43
+rect 1776 -1631 1822 -1619
 << labels >>
 rlabel metal1 -852 -2031 -806 -31 0 TIE
 << properties >>
-string FIXED_BBOX -893 -2117 1258 123
+string FIXED_BBOX -893 -2117 1858 123
 << end >>

@@ -426,23 +426,23 @@ proc stack_fet {name kind devices height dummy {join -1} {span 0}} {
     finish $name $left $bottom $right $shift
 }
 
-# coarse mirror units 11.2 um high: the input's pair, the output's three with the
-# outer cascode gate on C, the replica with its inner node on the gate
-set coarse {{0.5 0.35 G} {4 0.35 G} {4 1 C}}
-stack_fet coarse_out pfet_01v8_lvt $coarse 11.2 0
-stack_fet coarse_replica pfet_01v8_lvt $coarse 11.2 0 1
-stack_fet coarse_dummy pfet_01v8_lvt $coarse 11.2 1
-stack_fet coarse_in pfet_01v8_lvt [lrange $coarse 0 1] 11.2 0 -1 4.8
+# coarse mirror, amplifier loads, cascode fingers and VREF divider 6.8 um high
+strap_fet coarse_unit pfet_01v8_lvt 4 4 500 6.8 0
+strap_fet coarse_dummy pfet_01v8_lvt 4 4 500 6.8 1
+strap_fet amp_load pfet_01v8_lvt 1 4 500 6.8 0
+strap_fet coarse_cascode pfet_01v8_lvt 5 0.35 240 6.8 0
+strap_fet divider_pfet pfet_01v8_lvt 0.42 20 2100 6.8 0
+
+# amplifier tails and pairs 5.6 um high
+strap_fet amp_tail nfet_01v8_lvt 0.42 8 900 5.6 0
+strap_fet amp_pair nfet_01v8_lvt 2 2 300 5.6 0
 
 # dac units 11.2 um high
-stack_fet dac_unit nfet_01v8_lvt {{1.5 8 G} {4 1 G}} 11.2 0
-stack_fet dac_dummy nfet_01v8_lvt {{1.5 8 G} {4 1 G}} 11.2 1
+stack_fet dac_unit nfet_01v8_lvt {{1.5 8 G} {8 4 G}} 11.2 0
+stack_fet dac_dummy nfet_01v8_lvt {{1.5 8 G} {8 4 G}} 11.2 1
 
-# rtrim decode, feed sink and trim switches 11.2 um high, for the tracks they need
-strap_fet trim_inverter_nfet nfet_01v8_lvt 0.42 0.35 240 11.2 0
-strap_fet trim_inverter_pfet pfet_01v8_lvt 0.42 1 200 11.2 0
+# rtrim gate switches and trim switches 11.2 um high, for the tracks they need
 strap_fet trim_gate_nfet nfet_01v8_lvt 0.42 4 500 11.2 0
-strap_fet trim_gate_pfet pfet_01v8_lvt 0.42 4 500 11.2 0
 strap_fet trim_switch nfet_01v8_lvt 1 0.35 240 11.2 0
 
 # p-tap ring pieces 0.41 um wide for anotile::ring: a corner with one contact, and
