@@ -298,49 +298,82 @@ iref::column AVDD $x(SH) $port_y(SH) $shield_y
 iref::hook NA $y(share,0) [list $share N D] $x(NA)
 iref::column NA $x(NA) $y(share,0) $y(switch,1)
 
-# coarse mirror in one row over the caps and gate switches on a shared ring side:
-# I input units, A output units on VCO, B, C and E the groups on VG1, VG2 and VG3,
-# F the feed and R the replica
-set order [anotile::centroid {I 40 A 10 B 3 C 3 E 3 F 1 R 1}]
-set coarse [anotile::place D${order}D {
-    D coarse_dummy I coarse_in A coarse_out B coarse_out C coarse_out E coarse_out
-    F coarse_out R coarse_replica
-} -at [list $ring_margin [expr {[lindex $ring(caps) 3] - $ring_margin + $adjoin}]] -name coarse]
+# x of a terminal of the nth cell of a letter
+proc iref::pin {array letter name {which 0}} {
+    lassign [anotile::terminal $array {*}[lindex [anotile::cells $array $letter] $which] $name] layer x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# an m3 column with no via at its lower end, which lands on a plate or a pad
+proc iref::lead {net x low high} {
+    variable columns
+    foreach {other at bottom top} $columns {
+        if {$other ne $net && abs($at - $x) < 1.0 && $low < $top + 1.0 && $high > $bottom - 1.0} {
+            error "tvc_iref: $net lead at x $x runs into $other at x $at"
+        }
+    }
+    lappend columns $net $x $low $high
+    anotile::via m2 m3 $x $high
+    anotile::wire m3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+}
+
+# amplifier nfets right of the switch row on the dac's ring side: xat, the pairs
+# xa1 xa2 and xb1 xb2 side by side, xbt
+set dac_x [expr {$block_right - $width + $ring_margin}]
+set amp [anotile::place TabcdU {T amp_tail a amp_pair b amp_pair c amp_pair d amp_pair U amp_tail} \
+    -at [list $dac_x 0] -name amp]
+lassign [dict get $amp box] amp_left amp_bottom amp_right amp_top
+
+# rtrim decode: xea, xeab, xec, xecb and xr1b in one row of logic cells
+set logic [anotile::place narcb {n logic_nand2 a logic_inv r logic_nor2 c logic_inv b logic_inv} \
+    -at [list [expr {$amp_right + $ring_margin + 1.0}] 0] -name logic]
+lassign [dict get $logic box] logic_left logic_bottom logic_right logic_top
+
+# gate switches of the reference groups (a, b, c pass VNB, A, B, C pull to AVSS)
+# and the trim switches 0 to 4
+set trim [anotile::place aAbBcC01234 {
+    a trim_gate_nfet A trim_gate_nfet b trim_gate_nfet B trim_gate_nfet c trim_gate_nfet
+    C trim_gate_nfet 0 trim_switch 1 trim_switch 2 trim_switch 3 trim_switch 4 trim_switch
+} -at [list [expr {$logic_right + 2.5}] 0] -name trim]
+lassign [dict get $trim box] trim_left trim_bottom trim_right trim_top
+
+# pfet row beside the select row, clear of its well and of the ports on the
+# core's edge: loads xl1 xl2 xm1l xm2l, the mirror I I I I O I O I O I I I I
+# between dummies, the cascode's four 5/0.35 fingers, which LVS merges, and xv1
+set pfet_bottom [lindex [dict get $select box] 1]
+set coarse [anotile::place LlMmDIIIIOIOIOIIIIDccccV {
+    L amp_load l amp_load M amp_load m amp_load D coarse_dummy I coarse_unit O coarse_unit
+    c coarse_cascode V divider_pfet
+} -at [list [expr {$block_right + 1.08}] $pfet_bottom] -name coarse]
 lassign [dict get $coarse box] coarse_left coarse_bottom coarse_right coarse_top
 
-# rtrim decode pfets beside it on a shared ring side
-set decode [anotile::place abcdefghijkl {
-    a trim_inverter_pfet b trim_inverter_pfet c trim_gate_pfet d trim_gate_pfet
-    e trim_gate_pfet f trim_gate_pfet g trim_gate_pfet h trim_gate_pfet
-    i trim_gate_pfet j trim_gate_pfet k trim_gate_pfet l trim_gate_pfet
-} -at [list [expr {$coarse_right + $adjoin}] $coarse_bottom] -name decode]
-lassign [dict get $decode box] decode_left decode_bottom decode_right decode_top
+# xv2 and xv3 each in an n-well on its own source, 1.27 um apart
+set well_step [expr {2 * ($ring_margin + $anotile::well_surround) + 1.27 + 0.3}]
+set div2 [anotile::place V {V divider_pfet} -at [list [expr {$coarse_right + $well_step + 3.0}] $pfet_bottom] -name div2]
+set div3 [anotile::place V {V divider_pfet} \
+    -at [list [expr {[lindex [dict get $div2 box] 2] + $well_step}] $pfet_bottom] -name div3]
 
-# dac in four rows right of the sink on a shared ring side: R reference units, K
-# fixed units, a to e the units of trim bits 0 to 4, X a dummy in place of bit 0's
-# unit; the outer rows and the inner rows are each other's mirror image
-set dac_outer [anotile::centroid {R 3 K 16 e 5 d 2 c 1}]
-set dac_inner [anotile::centroid {R 4 K 15 e 3 d 2 c 1 b 1 a 1}]
-set dac_map {D dac_dummy X dac_dummy R dac_unit K dac_unit a dac_unit b dac_unit c dac_unit d dac_unit e dac_unit}
+# dac in five rows under the new rows: R reference units, K fixed units, A, B and
+# C the groups on VGA, VGB and VGC, a to e the units of trim bits 0 to 4; the
+# outer rows and the inner rows are each other's mirror image, so every group's
+# centroid is the array's
+set dac_side [anotile::centroid {K 12 R 2 e 4 d 2 C 1 c 1}]
+set dac_middle [anotile::centroid {K 14 R 1 A 2 B 2 a 1 b 2}]
+set dac_map {
+    D dac_dummy R dac_unit K dac_unit A dac_unit B dac_unit C dac_unit
+    a dac_unit b dac_unit c dac_unit d dac_unit e dac_unit
+}
 set dac_height [dict get [anotile::leaf dac_unit] height]
 set dac_top [expr {[lindex $ring(share) 3] - $ring_margin}]
-set dac_x [expr {$block_right - $width + $ring_margin}]
+set dac_rows 5
 set index 0
-foreach order [list [string reverse $dac_outer] [string map {a X} [string reverse $dac_inner]] $dac_inner $dac_outer] {
-    set bottom [expr {$dac_top - $dac_height - (3 - $index) * ($dac_height + $adjoin)}]
+foreach order [list [string reverse $dac_side] $dac_side $dac_middle [string reverse $dac_side] $dac_side] {
+    set bottom [expr {$dac_top - $dac_height - ($dac_rows - 1 - $index) * ($dac_height + $adjoin)}]
     set dac($index) [anotile::place D${order}D $dac_map -at [list $dac_x $bottom] -name dac$index]
     incr index
 }
 
-# decode nfets, feed sink and trim switches over the top dac row on a shared side
-set trim [anotile::place abcdefghijklmn {
-    a trim_inverter_nfet b trim_inverter_nfet c trim_gate_nfet d trim_gate_nfet
-    e trim_gate_nfet f trim_gate_nfet g trim_gate_nfet h trim_gate_nfet i trim_gate_nfet
-    j trim_switch k trim_switch l trim_switch m trim_switch n trim_switch
-} -at [list $decode_left [expr {$dac_top + $adjoin}]] -name trim]
-lassign [dict get $trim box] trim_left trim_bottom trim_right trim_top
-
-foreach {name kind} {coarse ntap decode ntap trim ptap} {
+foreach name {amp trim coarse div2 div3} kind {ptap ptap ntap ntap ntap} {
     set array [set $name]
     set ring($name) [iref::ring $kind $array $ring_margin]
     set bottom [lindex [dict get $array box] 1]
@@ -348,102 +381,181 @@ foreach {name kind} {coarse ntap decode ntap trim ptap} {
         set y($name,$index) [iref::track $bottom $index]
     }
 }
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < $dac_rows} {incr row} {
     set ring(dac$row) [iref::ring ptap $dac($row) $ring_margin]
     set bottom [lindex [dict get $dac($row) box] 1]
-    foreach {net index} {VNB 0 IOUT 2 T0D 4 T1D 5 T2D 6 T3D 7 T4D 8} {
+    foreach {net index} {VNB 0 IOUT 2 T0D 4 T1D 5 T2D 6 T3D 7 T4D 8 VGA 9 VGB 10 VGC 11} {
         set y(dac$row,$net) [iref::track $bottom $index]
     }
 }
-set outer_right [tcl::mathfunc::max [lindex $ring(dac0) 2] [lindex $ring(trim) 2] [lindex $ring(decode) 2]]
+set outer_right [lindex $ring(dac0) 2]
 set outer_edge [expr {$outer_right - 0.2}]
 
-# supplies and dummies of the new rows
-iref::tie $coarse IABCEFR S $ring(coarse)
+# supplies and dummies of the new rows; the pfet ring joins the select ring
+# along the top, the logic rails reach the dac ring and the pfet ring
+iref::tie $amp TU S $ring(amp)
+iref::tie $trim ABC S $ring(trim)
+iref::tie $coarse LlMmIOV S $ring(coarse)
 iref::tie $coarse D TIE $ring(coarse)
-iref::tie $decode abchkl S $ring(decode)
-iref::tie $trim abhi S $ring(trim)
-for {set row 0} {$row < 4} {incr row} {
-    iref::tie $dac($row) RKabcde S $ring(dac$row)
-    iref::tie $dac($row) DX TIE $ring(dac$row)
+iref::tie $div2 V S $ring(div2)
+iref::tie $div3 V S $ring(div3)
+for {set row 0} {$row < $dac_rows} {incr row} {
+    iref::tie $dac($row) RKABCabcde S $ring(dac$row)
+    iref::tie $dac($row) D TIE $ring(dac$row)
+}
+anotile::wire m1 [expr {[lindex $ring(select) 2] - $width}] [expr {[lindex $ring(coarse) 3] - $width}] \
+    [expr {[lindex $ring(coarse) 0] + $width}] [lindex $ring(coarse) 3]
+set rail_x [expr {$logic_left + 1.5}]
+anotile::wire m1 $rail_x [expr {[lindex $ring(dac4) 3] - $width + 0.1}] [expr {$rail_x + 0.5}] 0.2
+anotile::wire m1 $rail_x [expr {$logic_top - 0.2}] [expr {$rail_x + 0.5}] [expr {[lindex $ring(coarse) 1] + $width - 0.1}]
+
+# columns between the amplifier row and the pfet row, each on its pin in the
+# amplifier row
+set x(VN2,amp) [expr {$amp_left + 2.28}]
+set x(IU) [iref::pin $amp a G]
+set x(AD) [iref::pin $amp a D]
+set x(VREF) [iref::pin $amp b G]
+set x(PG) [iref::pin $amp b D]
+set x(BD) [iref::pin $amp c D]
+set x(OD) [iref::pin $amp d G]
+set x(VC) [iref::pin $amp d D]
+
+# amplifier row; IU comes straight over from the follower on the same track
+iref::hook AT $y(amp,0) [list $amp T D $amp ab S]
+iref::hook BT $y(amp,0) [list $amp cd S $amp U D]
+iref::hook VN2 $y(amp,1) [list $amp TU G] $x(VN2,amp)
+iref::hook IU $y(switch,2) [list $switch F D $amp ac G]
+iref::hook AD $y(amp,3) [list $amp a D]
+iref::hook VREF $y(amp,3) [list $amp b G]
+iref::hook OD $y(amp,3) [list $amp d G]
+iref::hook PG $y(amp,4) [list $amp b D]
+iref::hook BD $y(amp,4) [list $amp c D]
+iref::hook VC $y(amp,4) [list $amp d D]
+
+# VN2 over the mirror row from the core's column
+iref::run VN2 $y(mirror,5) $x(VN2) $x(VN2,amp)
+iref::column VN2 $x(VN2) $y(mirror,4) $y(mirror,5)
+iref::column VN2 $x(VN2,amp) $y(amp,1) $y(mirror,5)
+
+# caps under the pfet row's right end, right of the VNB column: xcc1 and xcc2
+# with their bottom plates on PG and top plates on IU, xcv with its top plate on
+# VC and its bottom plate on AVDD
+set x(VNB) [iref::pin $coarse c D 3]
+set cap_y 3.5
+set caps_cc [anotile::place CC {C cap_unit} -at [list [expr {$x(VNB) + 2.78}] $cap_y] -name cc]
+lassign [dict get $caps_cc box] cc_left cc_bottom cc_right cc_top
+set caps_cv [anotile::place C {C cap_unit} -at [list [expr {$cc_right + 1.0}] $cap_y] -name cv]
+lassign [dict get $caps_cv box] cv_left cv_bottom cv_right cv_top
+set bar 1.0
+set middle [expr {$cc_left + 8.0}]
+anotile::wire m4 [expr {$middle - $bar}] [expr {$cap_y + 4.0 - $bar / 2}] [expr {$middle + $bar}] [expr {$cap_y + 4.0 + $bar / 2}]
+set via_y [expr {$cc_top + 1.6}]
+set x(IU,cap) [expr {$cc_left + 5.0}]
+set x(PG,cap) [expr {$cc_left + 2.0}]
+set x(VC,cap) [expr {$cv_left + 5.0}]
+set x(AVDD,cap) [expr {$cv_left + 2.0}]
+foreach net {IU VC} {
+    anotile::wire m4 [expr {$x($net,cap) - 0.25}] [expr {$cc_top - 1.0}] [expr {$x($net,cap) + 0.25}] [expr {$via_y + 0.25}]
+    anotile::via m3 m4 $x($net,cap) $via_y
 }
 
-# IU from the follower round the block's corner up to the coarse row
-set x(IU) [expr {$block_right + 1.1}]
-set x(VNB) [expr {$x(IU) + 1.5}]
-iref::hook IU $y(switch,2) [list $switch F D] $x(IU)
+# pfet row
+iref::hook PG $y(coarse,0) [list $coarse IO G $coarse l D] [list $x(PG) $x(PG,cap)]
+iref::hook IU $y(coarse,1) [list $coarse I D] [list $x(IU) $x(IU,cap)]
+iref::hook OD $y(coarse,2) [list $coarse O D $coarse c S] $x(OD)
+iref::hook AD $y(coarse,3) [list $coarse L D $coarse Ll G] $x(AD)
+iref::hook BD $y(coarse,4) [list $coarse M D $coarse Mm G] $x(BD)
+iref::hook VC $y(coarse,5) [list $coarse m D $coarse c G] [list $x(VC) $x(VC,cap)]
+iref::hook VNB $y(coarse,6) [list $coarse c D] $x(VNB)
+iref::hook VREF $y(coarse,7) [list $coarse V D $coarse V G $div2 V S] $x(VREF)
 
-# coarse row; VCO and the gate groups run on into the decode row
-iref::hook IU $y(coarse,0) [list $coarse IABCEF G $coarse I D] $x(IU)
-iref::hook VNB $y(coarse,2) [list $coarse ABCE D] $x(VNB)
-iref::hook VCO $y(coarse,4) [list $coarse AFR C $coarse R D $decode efgi D]
-iref::hook VG1 $y(coarse,5) [list $coarse B C $decode d D $decode ef S]
-iref::hook VG2 $y(coarse,6) [list $coarse C C $decode g S $decode h D]
-iref::hook VG3 $y(coarse,7) [list $coarse E C $decode j S $decode kl D]
+# divider: VM from xv2 to xv3's source, xv3's drain and gate down to the dac ring
+iref::hook VM $y(div2,6) [list $div2 V D $div2 V G $div3 V S]
+set x(AVSS,div) [iref::pin $div3 V D]
+iref::hook AVSS $y(div3,5) [list $div3 V D $div3 V G]
+set avss_y [expr {[lindex $ring(dac4) 3] - $width / 2}]
+anotile::via m1 m2 $x(AVSS,div) $avss_y
+iref::column AVSS $x(AVSS,div) $avss_y $y(div3,5)
 
-# decode row; its nets go down to the trim row on columns over both
-set index 0
-foreach net {R0B R1B RTRIM0 RTRIM1 VCO VG1 VG2 VG3 P3 FN} {
-    set x($net) [expr {$decode_left + 1.0 + 3.0 * $index}]
-    incr index
+foreach net {IU AD VREF OD PG BD VC} track {2 3 3 3 4 4 4} row {1 3 7 2 0 4 5} {
+    iref::column $net $x($net) $y(amp,$track) $y(coarse,$row)
 }
-iref::hook FN $y(coarse,9) [list $coarse F D] $x(FN)
-iref::hook R0B $y(decode,1) [list $decode a D $decode ei G] $x(R0B)
-iref::hook R1B $y(decode,3) [list $decode b D $decode fgj G] $x(R1B)
-iref::hook RTRIM0 $y(decode,8) [list $decode ack G] $x(RTRIM0)
-iref::hook RTRIM1 $y(decode,10) [list $decode bdhl G] $x(RTRIM1)
-iref::hook U1 $y(decode,11) [list $decode c D $decode d S]
-iref::hook P3 $y(decode,12) [list $decode i S $decode j D] $x(P3)
-foreach net {VCO VG1 VG2 VG3} index {4 5 6 7} {
-    iref::run $net $y(decode,$index) $x($net)
+iref::column IU $x(IU,cap) $via_y $y(coarse,1)
+iref::column VC $x(VC,cap) $via_y $y(coarse,5)
+iref::lead PG $x(PG,cap) [expr {$cc_top - 0.5}] $y(coarse,0)
+set ring_y [expr {[lindex $ring(coarse) 1] + $width / 2}]
+iref::lead AVDD $x(AVDD,cap) [expr {$cv_top - 0.5}] $ring_y
+anotile::via m1 m2 $x(AVDD,cap) $ring_y
+
+# logic row: each net on an m3 track over the cells, dropped to m2 left of the
+# trim row on alternate sides, the drops staggered so that neighbours keep apart
+set drop(0) [expr {$logic_right + 0.6}]
+set drop(1) [expr {$logic_right + 1.5}]
+foreach {net track pins target} {
+    EA 0 {{0 Y} {1 A}} {a G}
+    EAB 1 {{1 Y}} {A G}
+    R1B 2 {{4 Y}} {b G}
+    RTRIM1 3 {{0 B} {2 B} {4 A}} {B G}
+    EC 4 {{2 Y} {3 A}} {c G}
+    ECB 5 {{3 Y}} {C G}
+    RTRIM0 6 {{0 A} {2 A}} {}
+} {
+    set at $y(trim,$track)
+    set side $drop([expr {$track % 2}])
+    set xs [list $side]
+    foreach pin $pins {
+        lappend xs [lindex [anotile::connect $logic 0 {*}$pin m3 $at] 0]
+    }
+    anotile::bus m3 $at 0.3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] $side
+    anotile::via m2 m3 $side $at
+    set reach [list $side]
+    if {$net in {RTRIM0 RTRIM1}} {
+        lappend reach $outer_edge
+    }
+    if {$target ne ""} {
+        iref::hook $net $at [list $trim {*}$target] $reach
+    } else {
+        iref::run $net $at {*}$reach
+    }
 }
 
-# trim row: decode nfets and the feed sink on the left, the switches on the right
-iref::hook R0B $y(trim,0) [list $trim a D] $x(R0B)
-iref::hook R1B $y(trim,1) [list $trim b D] $x(R1B)
-iref::hook RTRIM0 $y(trim,2) [list $trim acf G] [list $x(RTRIM0) $outer_edge]
-iref::hook RTRIM1 $y(trim,3) [list $trim bdeg G] [list $x(RTRIM1) $outer_edge]
-iref::hook VCO $y(trim,4) [list $trim cdef D $trim i D] $x(VCO)
-iref::hook VG1 $y(trim,5) [list $trim cd S] $x(VG1)
-iref::hook VG2 $y(trim,6) [list $trim e S] $x(VG2)
-iref::hook VG3 $y(trim,7) [list $trim g S] $x(VG3)
-iref::hook P3 $y(trim,8) [list $trim f S $trim g D] $x(P3)
-iref::hook FN $y(trim,9) [list $trim h D $trim hi G] $x(FN)
-set x(IOUT) [expr {$trim_right + 1.0}]
-iref::hook IOUT $y(trim,10) [list $trim jklmn S] [list $x(IOUT) $outer_edge]
-foreach bit {0 1 2 3 4} letter {j k l m n} track {11 12 13 5 6} {
+# trim row: VNB to the group switches, their outputs, the trim switches
+set x(VGA) [iref::pin $trim a S]
+set x(VGB) [iref::pin $trim b S]
+set x(VGC) [iref::pin $trim c S]
+set x(IOUT) [expr {[iref::pin $trim 4 D] + 1.5}]
+iref::hook VNB $y(trim,7) [list $trim abc D] $x(VNB)
+iref::hook VGA $y(trim,8) [list $trim a S $trim A D]
+iref::hook VGB $y(trim,9) [list $trim b S $trim B D]
+iref::hook VGC $y(trim,10) [list $trim c S $trim C D]
+iref::hook IOUT $y(trim,11) [list $trim 01234 S] [list $x(IOUT) $outer_edge]
+foreach bit {0 1 2 3 4} track {0 1 2 4 5} {
+    set x(T${bit}D) [iref::pin $trim $bit D]
+    iref::hook T${bit}D $y(trim,12) [list $trim $bit D]
     set trim_y(TRIM$bit) $y(trim,$track)
-    iref::hook TRIM$bit $y(trim,$track) [list $trim $letter G] $outer_edge
+    iref::hook TRIM$bit $y(trim,$track) [list $trim $bit G] $outer_edge
 }
-foreach bit {0 1 2 3 4} letter {j k l m n} track {7 8 9 0 1} {
-    set x(T${bit}D) [iref::strip $trim $letter D]
-    set trim_y(T${bit}D) $y(trim,$track)
-    iref::hook T${bit}D $y(trim,$track) [list $trim $letter D]
-}
-iref::column R0B $x(R0B) $y(trim,0) $y(decode,1)
-iref::column R1B $x(R1B) $y(trim,1) $y(decode,3)
-iref::column RTRIM0 $x(RTRIM0) $y(trim,2) $y(decode,8)
-iref::column RTRIM1 $x(RTRIM1) $y(trim,3) $y(decode,10)
-iref::column VCO $x(VCO) $y(trim,4) $y(decode,4)
-iref::column VG1 $x(VG1) $y(trim,5) $y(decode,5)
-iref::column VG2 $x(VG2) $y(trim,6) $y(decode,6)
-iref::column VG3 $x(VG3) $y(trim,7) $y(decode,7)
-iref::column P3 $x(P3) $y(trim,8) $y(decode,12)
-iref::column FN $x(FN) $y(trim,9) $y(coarse,9)
 
-# dac rows: gates and reference drains on VNB, the fixed units on IOUT, each bit's
-# units on its switch
-set stops(VNB) [list $y(coarse,2)]
-set stops(IOUT) [list $y(trim,10)]
-foreach bit {0 1 2 3 4} {
-    set stops(T${bit}D) [list $trim_y(T${bit}D)]
+# dac rows: gates on VNB or their group's net, reference and group drains on
+# VNB, the fixed units on IOUT, each bit's units on its switch
+set stops(VNB) [list $y(coarse,6) $y(trim,7)]
+set stops(IOUT) [list $y(trim,11)]
+foreach net {VGA VGB VGC} track {8 9 10} {
+    set stops($net) [list $y(trim,$track)]
 }
-for {set row 0} {$row < 4} {incr row} {
+foreach bit {0 1 2 3 4} {
+    set stops(T${bit}D) [list $y(trim,12)]
+}
+for {set row 0} {$row < $dac_rows} {incr row} {
     set array $dac($row)
-    iref::hook VNB $y(dac$row,VNB) [list $array RKabcde G $array R D] $x(VNB)
+    iref::hook VNB $y(dac$row,VNB) [list $array RKabcde G $array RABC D] $x(VNB)
     lappend stops(VNB) $y(dac$row,VNB)
-    iref::hook IOUT $y(dac$row,IOUT) [list $array K D] $x(IOUT)
-    lappend stops(IOUT) $y(dac$row,IOUT)
+    foreach net {IOUT VGA VGB VGC} letter {K A B C} name {D G G G} {
+        if {[llength [anotile::cells $array $letter]]} {
+            iref::hook $net $y(dac$row,$net) [list $array $letter $name] $x($net)
+            lappend stops($net) $y(dac$row,$net)
+        }
+    }
     foreach bit {0 1 2 3 4} letter {a b c d e} {
         if {[llength [anotile::cells $array $letter]]} {
             iref::hook T${bit}D $y(dac$row,T${bit}D) [list $array $letter D] $x(T${bit}D)
@@ -451,10 +563,9 @@ for {set row 0} {$row < 4} {incr row} {
         }
     }
 }
-foreach net {VNB IOUT T0D T1D T2D T3D T4D} {
+foreach net {VNB IOUT T0D T1D T2D T3D T4D VGA VGB VGC} {
     iref::column $net $x($net) {*}$stops($net)
 }
-iref::column IU $x(IU) $y(switch,2) $y(coarse,0)
 
 # supplies to the right edge
 set avdd_x [expr {[lindex $ring(select) 2] - $width / 2}]
@@ -464,14 +575,15 @@ set avss_x [expr {[lindex $ring(switch) 2] - $width / 2}]
 anotile::via m1 m2 $avss_x $y(switch,0)
 iref::run AVSS $y(switch,0) $avss_x $edge
 
+
 set half [expr {$track_width / 2}]
 set index 0
 foreach {net at edge use} [list AVDD $y(select,2) $block_right power AVSS $y(switch,0) $block_right ground \
         TCSEL0 $y(select,6) $block_right signal TCSEL1 $y(select,7) $block_right signal \
-        RTRIM0 $y(trim,2) $outer_right signal RTRIM1 $y(trim,3) $outer_right signal \
+        RTRIM0 $y(trim,6) $outer_right signal RTRIM1 $y(trim,3) $outer_right signal \
         TRIM0 $trim_y(TRIM0) $outer_right signal TRIM1 $trim_y(TRIM1) $outer_right signal \
         TRIM2 $trim_y(TRIM2) $outer_right signal TRIM3 $trim_y(TRIM3) $outer_right signal \
-        TRIM4 $trim_y(TRIM4) $outer_right signal IOUT $y(trim,10) $outer_right signal \
+        TRIM4 $trim_y(TRIM4) $outer_right signal IOUT $y(trim,11) $outer_right signal \
         VBC $y(sink,0) $block_left signal] {
     set inner [expr {$edge == $block_left ? $edge + 1.0 : $edge - 1.0}]
     anotile::port $net m2 [expr {min($edge, $inner)}] [expr {$at - $half}] \
@@ -479,7 +591,7 @@ foreach {net at edge use} [list AVDD $y(select,2) $block_right power AVSS $y(swi
 }
 
 # inner nets named for the benches
-foreach net {VN2 VP2 ST NA FS F IU VNB VCO} {
+foreach net {VN2 VP2 ST NA FS F IU VNB PG VREF OD VC} {
     iref::name $net
 }
 
