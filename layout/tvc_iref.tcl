@@ -599,5 +599,5 @@ foreach net {VN2 VP2 ST NA FS F IU VNB PG VREF OD VC} {
 select top cell
 lassign [box values] x1 y1 x2 y2
 property FIXED_BBOX [list [expr {min($x1, [anotile::internal [expr {$res_left - $keepout}]])}] \
-    [anotile::internal [expr {$res_bottom - $keepout}]] $x2 $y2]
+    [expr {min($y1, [anotile::internal [expr {$res_bottom - $keepout}]])}] $x2 $y2]
 save tvc_iref
