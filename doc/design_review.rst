@@ -1025,8 +1025,9 @@ The plan asks for a coarse mirror that switches mirror units (T1) and a DAC of 6
 mirror and trim DAC. The coarse mirror's input is held at two thirds of AVDD by an
 amplifier on its gate instead of being diode-connected, and its output is held at the
 input's drain voltage by a second amplifier. RTRIM switches the number of DAC reference
-units (17, 13, 11 or 9) instead of mirror output units, so the drawn ratios are 13/17,
-13/11 and 13/9 against the plan's 0.77, 1.21 and 1.47. The reference core's operating point
+units (19, 13, 10 or 8) instead of mirror output units, and the drawn ratios are 13/19,
+13/10 and 13/8 against the plan's 0.77, 1.21 and 1.47, because the reach must cover IOUT's
+measured mismatch (N8 below). The reference core's operating point
 still does not change with RTRIM.
 
 Review of the first design
@@ -1072,3 +1073,112 @@ their own and kit mismatch with seeds 1 to 10 at tt. Its findings are condensed 
    * - tvc_iref extracted with capacitance only, the shield inside res_array
      - read
      - accepted
+
+Review of the coarse mirror and DAC
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A reader who had no part in the built design reviewed it at commit 5fa9031 on the
+schematic. The reader ran the iref, dac, tempco_card and startup benches at the three CI
+corners, operating points of every new device at 0 C, 27 C and 50 C and every RTRIM, both
+amplifier loops broken at the pair's input, AVDD ramps of 1 us and 100 us, released forced
+states of PG, IU, OD, VC and VNB, injected offsets, a sweep of IOUT's voltage and kit
+mismatch with seeds 1 to 13 at tt and 27 C. The reader did not run extracted netlists,
+supply rejection, noise, mismatch at ss_1v1_0c or ff_1v3_50c, or the glitch of a changing
+trim bit. At that commit the reference had 17, 13, 11 and 9 units, the VREF diodes were
+0.42/20 and the output cascode's well was on AVDD. Commit 59a75a7 took up N2, N5, N7 and
+the reach that N8 calls for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Row
+     - Finding
+     - Evidence
+     - Verdict
+   * - N1
+     - every new device but xb2 is saturated at every corner, temperature and RTRIM
+     - smallest VDS - VDSAT 0.10 V (tails at ss_1v1_0c) to 0.44 V
+     - holds
+   * - N2
+     - xb2 at the edge of triode at ss_1v1_0c and 0 C, because the cascode's VSG with its
+       body on AVDD puts VC 50 mV above the tail; the output loop's gain falls to 10 dB to
+       12 dB and OD sits 7 mV from IU
+     - margin 5 mV to 8 mV; 10 mV at OD moves IOUT by 0.074 %
+     - changed: cascode in a well on OD, VC 117 mV above the tail, OD 1.9 mV from IU
+   * - N3
+     - the input loop is stable
+     - phase margin 63 to 72 degrees, gain margin 17 dB to 20 dB, unity gain near 1.1 MHz,
+       DC gain 80 dB to 83 dB
+     - holds
+   * - N4
+     - the output loop is stable
+     - phase margin 77 to 95 degrees, unity gain 1.5 MHz to 1.9 MHz
+     - holds
+   * - N5
+     - the VREF diodes at 0.42/20 run at 12 pA at ss_1v1_0c and 0 C and 9.2 nA at
+       ff_1v3_50c and 50 C; VREF is 6 mV short 150 us after a 1 us ramp
+     - IOUT not affected
+     - changed: 0.42/2
+   * - N6
+     - start-up is clean and no forced state latches
+     - settle 14 us to 16 us; IOUT within 1 % by 20 us from every forced state
+     - holds
+   * - N7
+     - trapezoidal integration leaves i(vout) alternating between two values after a step
+       although every node has settled, and the startup bench samples it
+     - 2.74 uA and 5.24 uA on alternate points, mean 3.99 uA; 3.989 uA with gear
+     - changed: ramped decks at gear integration
+   * - N8
+     - under mismatch the gain from IU to IOUT has an sd of 2.6 %, mostly from the 4/4
+       pfets, and IOUT of 5.7 %, of which IU gives 4.1 %
+     - 13 seeds, IOUT over IU -5.3 % to +5.0 %
+     - changed: the reach is redone with three times 5.7 %, and the ratios moved to 19, 13,
+       10 and 8 units
+   * - N9
+     - under mismatch the coarse ratio error has an sd of 0.35 % to 0.53 %, and 1 of 13
+       seeds exceeds 1 %; the fine code absorbs it
+     - worst 1.02 % at RTRIM = 0, seed 11
+     - holds (iref_coarse is a nominal row)
+   * - N10
+     - under mismatch the least DAC step has a mean of 0.86 LSB, the worst at code 15 to 16
+     - least 0.59 LSB, sd 0.11 LSB
+     - holds
+   * - N11
+     - the amplifiers' offsets barely move IOUT
+     - offset sd 6.5 mV and 5.6 mV; 30 mV at the input amplifier moves IOUT by 0.007 %
+     - holds
+   * - N12
+     - the off switches and off reference groups leak little at ff_1v3_50c and 50 C
+     - 4.9 pA a switch and 0.9 pA a unit against an LSB of 49 nA
+     - holds
+   * - N13
+     - iref_tempco_coarse has 7 ppm/C of margin at ss_1v1_0c, where IU alone gives
+       122 ppm/C and IOUT sits at 0.29 V at 0 C, near the DAC's knee
+     - 142.9 ppm/C; IOUT falls 0.3 % at 0.15 V
+     - open
+   * - N14
+     - IOUT at tt is one LSB below the 4.04 uA asked, since 3/10 x 78/13 = 1.80
+     - 3.989 uA with IU 2.215 uA
+     - open (within the unit test's 2 %)
+   * - N15
+     - the binary groups are cut, not steered; xt4s drops 53 mV at ff_1v3_50c
+     - less than 0.01 LSB
+     - holds
+   * - N16
+     - the switched reference groups hold their ratios at every corner
+     - 0.7649, 1.1816 and 1.4439 at tt
+     - holds
+   * - N17
+     - supply current under 5 uA
+     - 4.12 uA to 4.47 uA, most at ss_1v1_0c and 50 C; the new parts draw about 0.93 uA
+     - holds
+   * - N18
+     - layout-sensitive points: VREF and VM are low-current nodes and wells, the 13 units on
+       PG need a common centroid, VNB carries about 16 pF of gates
+     - VNB slews at 0.04 V/us at ss_1v1_0c
+     - open (layout)
+   * - N19
+     - iref_tcsel_match still misses at ff_1v3_50c
+     - 3.56 % against the 3.54 % on the pending list
+     - out of scope

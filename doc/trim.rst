@@ -3,7 +3,7 @@ Coarse mirror and trim DAC
 
 The ramp current is IOUT = Ic x Iu x (62 + code). The coarse mirror copies 3/10 of IU, the
 follower's drain current, into the DAC's reference node VNB. There the current is shared by
-17, 13, 11 or 9 reference units, chosen by RTRIM, so the unit current Iu and with it every
+19, 13, 10 or 8 reference units, chosen by RTRIM, so the unit current Iu and with it every
 output unit's current scale by Ic = 13 / N. The reference core and the coarse mirror run at
 one operating point at every setting (T1). The DAC copies VNB into 62 fixed units and
 binary groups of 1, 2, 4, 8 and 16 units, and every DAC unit, reference or output, is the
@@ -17,34 +17,35 @@ same series stack.
      - Ic, drawn
      - Plan
    * - 0
-     - 17
-     - 0.765
+     - 19
+     - 0.684
      - 0.77
    * - 1
      - 13
      - 1
      - 1.0
    * - 2
-     - 11
-     - 1.182
+     - 10
+     - 1.3
      - 1.21
    * - 3
-     - 9
-     - 1.444
+     - 8
+     - 1.625
      - 1.47
 
-Nine reference units are always on. Groups of 2, 2 and 4 units join them for RTRIM <= 2,
+Eight reference units are always on. Groups of 2, 3 and 6 units join them for RTRIM <= 2,
 RTRIM <= 1 and RTRIM = 0. A group is switched at its gates, which an nfet 0.42/4 passes VNB
 or pulls to AVSS, while its drains stay on VNB. No switch carries the reference current,
 and an off group is a stack of two off devices. The decode uses the project's logic cells
-(a nand, a nor and three inverters). Setting 2 lies 2.3 % below the plan's ratio and
-setting 3 1.8 % below it. The overlap of adjacent settings and the reach (below) set how
-close the ratios must be, and both hold.
+(a nand, a nor and three inverters). The ratios are wider than the plan's, because the
+reach must cover IOUT's mismatch (below). Adjacent settings differ by 1.46, 1.3 and 1.25,
+inside the fine range's 1.5, so their windows overlap.
 
 Iu was set so that IOUT is 4.04 uA at RTRIM = 1 and code 16 at tt: the extracted tvc_ramp
 gave 1.106 mV/ns with 3.72 uA into its source diode, and 3.72 x 1.2 / 1.106 = 4.04 uA gives
 1.2 mV/ns. The mirror ratio 3/10 with 13 reference units gives 3.99 uA on the schematic (dac
-bench at tt), and a unit test compares the bench's figure with the hand value.
+bench at tt), 1.3 % low, since 3/10 x 78/13 x IU is 1.80 x IU; a unit test compares the
+bench's figure with the hand value.
 
 Coarse mirror
 -------------
@@ -60,15 +61,18 @@ devices also mismatched by about 8 % (sd of the coarse ratio over 10 seeds at tt
 The input is therefore no longer a diode. Ten pfet 4/4 units sit on IU with their gate PG
 driven by a five-transistor amplifier (nfet pair 2/2, pfet load 1/4, tail 0.42/8 on the PTAT
 gate VN2) that holds IU at VREF. VREF is two thirds of AVDD, from three pfet 0.42/20 diodes
-in series, each in a well on its own source. The units then keep 0.37 V to 0.43 V of VSD at
+in series, each in a well on its own source (0.42/2, which draws 12 pA to 9 nA over the
+corners at 0.42/20 and settles slowly at ss_1v1_0c). The units then keep 0.37 V to 0.43 V of VSD at
 every corner, and PG goes wherever the current needs it (0.47 V at ss_1v1_0c, 0.92 V at
 ff_1v3_50c). Two 6.92 um by 6.92 um MIM capacitors from IU to PG split the loop's poles: the
 amplifier's output is the dominant pole and IU, a high-impedance node, is moved up by the
 pfets' transconductance.
 
-Three output units on OD feed VNB through a pfet cascode 20/0.35. A second amplifier of the
-same design holds OD at IU through the cascode's gate VC, which carries one MIM capacitor to
-AVDD. The output units thus see the input units' terminal voltages exactly, and the copy
+Three output units on OD feed VNB through a pfet cascode 20/0.35 in a well on OD. A second
+amplifier of the same design holds OD at IU through the cascode's gate VC, which carries one
+MIM capacitor to AVDD. With the cascode's well on AVDD, VC sat 50 mV above the amplifier's
+tail at ss_1v1_0c and 0 C and the loop's gain fell to 10 dB; on OD the margin is 117 mV and
+OD sits 1.9 mV from IU. The output units thus see the input units' terminal voltages exactly, and the copy
 does not depend on their output conductance. With the cascode's gate on a fixed third of
 AVDD instead, OD moved with the cascode's VSG over temperature and the copy drifted by
 0.9 % from 0 C to 50 C at ss_1v1_0c.
@@ -94,10 +98,10 @@ AVDD instead, OD moved with the cascode's VSG over temperature and the copy drif
      - 1.000 / 1.000 / 1.000
 
 The two amplifiers draw about 0.13 uA each from VN2's copies, and tvc_iref's AVDD current at
-RTRIM = 3 is 4.19 uA to 4.25 uA on the schematic, under the 5 uA of iref_current. A 20 mV
-step of AVDD and a 20 nA pulse into IU settled without ringing at all three corners (transient
-on the schematic, IOUT within 0.2 % of its final value after the step). The loops' phase
-margin was not computed with a broken loop.
+RTRIM = 3 is 4.24 uA to 4.31 uA on the schematic, under the 5 uA of iref_current. On the
+schematic, with the loop broken at the pair's input, the input loop has 63 to 72 degrees of
+phase margin and the output loop 77 to 95 degrees at the three corners (Review of the
+coarse mirror and DAC).
 
 Trim DAC
 --------
@@ -245,15 +249,15 @@ amplifier.
 Reach
 -----
 
-Coarse and fine together reach untrimmed slopes from 78 / (13/9 x 93) = 0.581 to
-78 / (13/17 x 62) = 1.645 times the target, with the drawn ratios, and the windows of
-adjacent settings overlap (adjacent ratios 1.31, 1.18 and 1.22 against the fine range's
-1.5). The spread of IOUT at RTRIM = 1 and code 16 over process and supply at 27 C and
+Coarse and fine together reach untrimmed slopes from 78 / (13/8 x 93) = 0.516 to
+78 / (13/19 x 62) = 1.839 times the target, with the drawn ratios. The spread of IOUT at RTRIM = 1 and code 16 over process and supply at 27 C and
 nominal passives was simulated on the schematic (tt, ss and ff at 1.1 V, 1.2 V and 1.3 V)
 for every TCSEL setting. The card settings add the worst measured match against setting 0
 (3.54 %, iref_tcsel_match at ff_1v3_50c). The passive spread (-24 % to +35 %) is the plan's
 probe figure and was not rerun; temperature (0.5 %) and the ramp core (0.5 %) are the plan's
-budgets, and mismatch is MISMATCH_TERM.
+budgets. Mismatch is three times IOUT's measured sd of 5.7 % (13 seeds at tt, 27 C, 4.1 %
+of it from IU), 17.1 %. With the first ratios (17, 13, 11 and 9 reference units, a reach of
+0.581 to 1.645) this left -2 % to -5 % at the fast end, so the ratios were moved.
 
 .. list-table:: Reach against the stacked spreads
    :header-rows: 1
@@ -264,10 +268,34 @@ budgets, and mismatch is MISMATCH_TERM.
      - Reach left, slow end
      - Fastest stack
      - Reach left, fast end
-REACH_ROWS
+   * - 0
+     - -4.7 % to +5.2 %
+     - 0.594
+     - 15.1 %
+     - 1.680
+     - 9.5 %
+   * - 1
+     - -5.0 % to +4.6 %
+     - 0.572
+     - 10.8 %
+     - 1.730
+     - 6.3 %
+   * - 2
+     - -4.9 % to +4.5 %
+     - 0.572
+     - 10.9 %
+     - 1.727
+     - 6.4 %
+   * - 3
+     - -5.5 % to +5.1 %
+     - 0.569
+     - 10.2 %
+     - 1.738
+     - 5.8 %
 
 The slowest stack is 0.76 x (1 + the lowest spread) x (1 - the mismatch term) x 0.995 x
 0.995, with a further 0.9646 for the card settings, and the fastest 1.35 x (1 + the highest
 spread) x (1 + the mismatch term) x 1.005 x 1.005, with a further 1.0354 for the card
-settings. The reach left is 1.722 x the slowest stack - 1 at the slow end and
-1 / (0.608 x the fastest stack) - 1 at the fast end.
+settings. The reach left is 1.9375 x the slowest stack - 1 at the slow end and
+1 / (0.5439 x the fastest stack) - 1 at the fast end. Every setting keeps at least 5.8 % at
+both ends, against the 3 % asked.

@@ -201,8 +201,8 @@ The follower's drain IU is the input of the coarse mirror: ten pfet 4/4 units wh
 driven by an amplifier that holds IU at two thirds of AVDD, so that the follower keeps its
 headroom and the units their VSD at every corner. Three output units copy 3/10 of IU into
 the DAC's reference node VNB through a cascode, and a second amplifier holds their drains at
-IU through the cascode's gate. RTRIM sets how many of 17 reference units share that current
-(17, 13, 11 or 9, switched at their gates), which gives Ic = 13/17, 1, 13/11 and 13/9. Every
+IU through the cascode's gate. RTRIM sets how many of 19 reference units share that current
+(19, 13, 10 or 8, switched at their gates), which gives Ic = 13/19, 1, 13/10 and 13/8. Every
 DAC unit is a 1.5/8 nfet under an 8/4 nfet. The 62 fixed units and binary groups of 1 to 16
 units, each group through a switch, sink IOUT from the ramp core's source diode. Coarse
 mirror and trim DAC gives the reasons and the reach.
@@ -212,7 +212,7 @@ mirror and trim DAC gives the reasons and the reach.
 | AVDD | supply | 1.1 V to 1.3 V |
 | AVSS | ground | substrate |
 | TCSEL0, TCSEL1 | input | temperature compensation: 0 for the kit's resistor model, 1 to 3 for the model card at 1700, 2000 and 2300 Ohm/sq |
-| RTRIM0, RTRIM1 | input | coarse setting, Ic = 13/17, 1, 13/11 or 13/9 for 0 to 3 |
+| RTRIM0, RTRIM1 | input | coarse setting, Ic = 13/19, 1, 13/10 or 13/8 for 0 to 3 |
 | TRIM0 to TRIM4 | input | fine code, binary, TRIM4 the msb, 62 + code units |
 | IOUT | output | DAC current, sunk from the source diode, about 4 uA at RTRIM = 1 and code 16 (tt) |
 | VBC | output | the cascode bias sink, about 1 uA PTAT, down to 0.12 V |
