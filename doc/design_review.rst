@@ -26,9 +26,11 @@ A finding whose part is not built yet names that part. Its test is written with 
        ff_1v3_50c. The inl row comes with the channel.
    * - 2
      - Trim window too narrow at the passive crossings
-     - Not built yet (tvc_iref and the calibration routine). The passive crossings of
-       signoff/tvc_pvt.toml and calibration cases at 0.6 and 1.61 times the target slope
-       (rule R3 below).
+     - tvc_iref's coarse and fine trim reach 0.516 to 1.839 times the target slope, and the
+       reach table in Coarse mirror and trim DAC keeps at least 5.8 % beyond the stacked
+       spreads at both ends. The calibration routine is not built yet; its cases at 0.6 and
+       1.61 times the target slope (rule R3 below) and the passive crossings of
+       signoff/tvc_pvt.toml come with it.
    * - 3
      - Reference follower starved at ss, 1.1 V, 0 C
      - tvc_iref: iref_headroom (follower VDS at least 0.1 V, 0.21 V at ss_1v1_0c on the
@@ -45,8 +47,9 @@ A finding whose part is not built yet names that part. Its test is written with 
        the channel.
    * - 6
      - Halved trim MSB hidden from the trimmed slope
-     - Not built yet (tvc_iref and the channel). Fault entries against dac_monotonic and
-       calibration_vs_sweep.
+     - tvc_iref: the fault trim_msb_halved is entered against iref_dac_monotonic, which
+       catches it. The entries against the channel's dac_monotonic and
+       calibration_vs_sweep come with the channel.
    * - 7
      - Layout checks that count defects read a missing shape as zero
      - Not built yet (the project's layout checks). Unit tests with a deleted ring, a
@@ -83,8 +86,9 @@ Findings of the second plan review
    * - T1
      - A resistor tap for the coarse setting changes the sensing device's current density
      - tvc_iref runs the sensing device at one density: it is biased by the PTAT loop, and
-       no TCSEL setting changes its current. The coarse mirror and the tempco bench at all
-       four coarse settings come with the trim DAC.
+       no TCSEL setting changes its current. RTRIM switches DAC reference units, so the coarse
+       mirror also runs at one operating point, and the rows iref_tempco_coarse and
+       iref_tempco_card_coarse hold the drift of IOUT at all four coarse settings.
    * - T2
      - The card's coefficient depends on the sheet resistance
      - Settings 1, 2 and 3 null the drift under the card at 1700, 2000 and 2300 Ohm/sq.
