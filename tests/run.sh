@@ -14,8 +14,9 @@ tally() {
     elif line=$(grep -E '^Ran [0-9]+ tests?' "$log" | tail -n 1) && [ -n "$line" ]; then
         total=$(sed -E 's/^Ran ([0-9]+).*/\1/' <<< "$line")
         fail=0
+        # an expected failure is a listed miss, not a failure
         for kind in failures errors unexpected\ successes; do
-            count=$(grep -oE "$kind=[0-9]+" "$log" | tail -n 1 | cut -d= -f2)
+            count=$(grep -oE "[(,] ?$kind=[0-9]+" "$log" | tail -n 1 | cut -d= -f2)
             fail=$((fail + ${count:-0}))
         done
         pass=$((total - fail))
