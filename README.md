@@ -28,6 +28,10 @@ with tcllib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off comma
 run of `signoff` whose last line is SIGNOFF PASS is signed off. Until every block is built
 the run ends SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 
+A unit test that fails and is kept as a listed miss is marked as an expected failure and
+does not fail the tally. The one listed miss is the start-up branch's current against a
+second run (tests/python/test_iref_bench.py), where both runs read under 1 pA.
+
 ## Folders
 
 | Folder | Contents |
