@@ -339,11 +339,11 @@ lassign [dict get $trim box] trim_left trim_bottom trim_right trim_top
 
 # pfet row beside the select row, clear of its well and of the ports on the
 # core's edge: loads xl1 xl2 xm1l xm2l, the mirror I I I I O I O I O I I I I
-# between dummies, the cascode's four 5/0.35 fingers, which LVS merges, and xv1
+# between dummies, and xv1
 set pfet_bottom [lindex [dict get $select box] 1]
-set coarse [anotile::place LlMmDIIIIOIOIOIIIIDccccV {
+set coarse [anotile::place LlMmDIIIIOIOIOIIIIDV {
     L amp_load l amp_load M amp_load m amp_load D coarse_dummy I coarse_unit O coarse_unit
-    c coarse_cascode V divider_pfet
+    V divider_pfet
 } -at [list [expr {$block_right + 1.08}] $pfet_bottom] -name coarse]
 lassign [dict get $coarse box] coarse_left coarse_bottom coarse_right coarse_top
 
@@ -353,12 +353,18 @@ set div2 [anotile::place V {V divider_pfet} -at [list [expr {$coarse_right + $we
 set div3 [anotile::place V {V divider_pfet} \
     -at [list [expr {[lindex [dict get $div2 box] 2] + $well_step}] $pfet_bottom] -name div3]
 
+# the cascode's four 5/0.35 fingers, which LVS merges, in an n-well on OD
+set cascode [anotile::place cccc {c coarse_cascode} \
+    -at [list [expr {[lindex [dict get $div3 box] 2] + $well_step}] $pfet_bottom] -name cascode]
+
 # dac in five rows under the new rows: R reference units, K fixed units, A, B and
 # C the groups on VGA, VGB and VGC, a to e the units of trim bits 0 to 4; the
 # outer rows and the inner rows are each other's mirror image, so every group's
-# centroid is the array's
+# centroid is the array's, except B and a, whose odd units take the two middle
+# places of the middle row. That row holds two units more, so the other rows
+# get a second dummy at each end
 set dac_side [anotile::centroid {K 12 R 2 e 4 d 2 C 1 c 1}]
-set dac_middle [anotile::centroid {K 14 R 1 A 2 B 2 a 1 b 2}]
+set dac_middle [anotile::centroid {K 14 A 2 B 3 C 2 a 1 b 2}]
 set dac_map {
     D dac_dummy R dac_unit K dac_unit A dac_unit B dac_unit C dac_unit
     a dac_unit b dac_unit c dac_unit d dac_unit e dac_unit
@@ -367,13 +373,13 @@ set dac_height [dict get [anotile::leaf dac_unit] height]
 set dac_top [expr {[lindex $ring(share) 3] - $ring_margin}]
 set dac_rows 5
 set index 0
-foreach order [list [string reverse $dac_side] $dac_side $dac_middle [string reverse $dac_side] $dac_side] {
+foreach order [list D[string reverse $dac_side]D D${dac_side}D $dac_middle D[string reverse $dac_side]D D${dac_side}D] {
     set bottom [expr {$dac_top - $dac_height - ($dac_rows - 1 - $index) * ($dac_height + $adjoin)}]
     set dac($index) [anotile::place D${order}D $dac_map -at [list $dac_x $bottom] -name dac$index]
     incr index
 }
 
-foreach name {amp trim coarse div2 div3} kind {ptap ptap ntap ntap ntap} {
+foreach name {amp trim coarse div2 div3 cascode} kind {ptap ptap ntap ntap ntap ntap} {
     set array [set $name]
     set ring($name) [iref::ring $kind $array $ring_margin]
     set bottom [lindex [dict get $array box] 1]
@@ -399,6 +405,7 @@ iref::tie $coarse LlMmIOV S $ring(coarse)
 iref::tie $coarse D TIE $ring(coarse)
 iref::tie $div2 V S $ring(div2)
 iref::tie $div3 V S $ring(div3)
+iref::tie $cascode c S $ring(cascode)
 for {set row 0} {$row < $dac_rows} {incr row} {
     iref::tie $dac($row) RKABCabcde S $ring(dac$row)
     iref::tie $dac($row) D TIE $ring(dac$row)
@@ -437,10 +444,10 @@ iref::run VN2 $y(mirror,5) $x(VN2) $x(VN2,amp)
 iref::column VN2 $x(VN2) $y(mirror,4) $y(mirror,5)
 iref::column VN2 $x(VN2,amp) $y(amp,1) $y(mirror,5)
 
-# caps under the pfet row's right end, right of the VNB column: xcc1 and xcc2
+# caps past the pfet row's right end, right of the VNB column: xcc1 and xcc2
 # with their bottom plates on PG and top plates on IU, xcv with its top plate on
 # VC and its bottom plate on AVDD
-set x(VNB) [iref::pin $coarse c D 3]
+set x(VNB) [iref::pin $cascode c D 3]
 set cap_y 3.5
 set caps_cc [anotile::place CC {C cap_unit} -at [list [expr {$x(VNB) + 2.78}] $cap_y] -name cc]
 lassign [dict get $caps_cc box] cc_left cc_bottom cc_right cc_top
@@ -462,20 +469,20 @@ foreach net {IU VC} {
 # pfet row
 iref::hook PG $y(coarse,0) [list $coarse IO G $coarse l D] [list $x(PG) $x(PG,cap)]
 iref::hook IU $y(coarse,1) [list $coarse I D] [list $x(IU) $x(IU,cap)]
-iref::hook OD $y(coarse,2) [list $coarse O D $coarse c S] $x(OD)
+iref::hook OD $y(coarse,2) [list $coarse O D $cascode c S] $x(OD)
 iref::hook AD $y(coarse,3) [list $coarse L D $coarse Ll G] $x(AD)
 iref::hook BD $y(coarse,4) [list $coarse M D $coarse Mm G] $x(BD)
-iref::hook VC $y(coarse,5) [list $coarse m D $coarse c G] [list $x(VC) $x(VC,cap)]
-iref::hook VNB $y(coarse,6) [list $coarse c D] $x(VNB)
+iref::hook VC $y(coarse,5) [list $coarse m D $cascode c G] [list $x(VC) $x(VC,cap)]
+iref::hook VNB $y(coarse,6) [list $cascode c D] $x(VNB)
 iref::hook VREF $y(coarse,7) [list $coarse V D $coarse V G $div2 V S] $x(VREF)
 
 # divider: VM from xv2 to xv3's source, xv3's drain and gate down to the dac ring
 iref::hook VM $y(div2,6) [list $div2 V D $div2 V G $div3 V S]
 set x(AVSS,div) [iref::pin $div3 V D]
-iref::hook AVSS $y(div3,5) [list $div3 V D $div3 V G]
+iref::hook AVSS $y(div3,4) [list $div3 V D $div3 V G]
 set avss_y [expr {[lindex $ring(dac4) 3] - $width / 2}]
 anotile::via m1 m2 $x(AVSS,div) $avss_y
-iref::column AVSS $x(AVSS,div) $avss_y $y(div3,5)
+iref::column AVSS $x(AVSS,div) $avss_y $y(div3,4)
 
 foreach net {IU AD VREF OD PG BD VC} track {2 3 3 3 4 4 4} row {1 3 7 2 0 4 5} {
     iref::column $net $x($net) $y(amp,$track) $y(coarse,$row)
@@ -483,9 +490,14 @@ foreach net {IU AD VREF OD PG BD VC} track {2 3 3 3 4 4 4} row {1 3 7 2 0 4 5} {
 iref::column IU $x(IU,cap) $via_y $y(coarse,1)
 iref::column VC $x(VC,cap) $via_y $y(coarse,5)
 iref::lead PG $x(PG,cap) [expr {$cc_top - 0.5}] $y(coarse,0)
+
+# xcv lies right of the divider and cascode wells, so its AVDD lead runs back
+# under their rings to the corner of the pfet row's ring
 set ring_y [expr {[lindex $ring(coarse) 1] + $width / 2}]
+set x(AVDD,ring) [expr {[lindex $ring(coarse) 2] - $width / 2}]
 iref::lead AVDD $x(AVDD,cap) [expr {$cv_top - 0.5}] $ring_y
-anotile::via m1 m2 $x(AVDD,cap) $ring_y
+iref::run AVDD $ring_y $x(AVDD,cap) $x(AVDD,ring)
+anotile::via m1 m2 $x(AVDD,ring) $ring_y
 
 # logic row: each net on an m3 track over the cells, dropped to m2 left of the
 # trim row on alternate sides, the drops staggered so that neighbours keep apart

@@ -431,7 +431,7 @@ strap_fet coarse_unit pfet_01v8_lvt 4 4 500 6.8 0
 strap_fet coarse_dummy pfet_01v8_lvt 4 4 500 6.8 1
 strap_fet amp_load pfet_01v8_lvt 1 4 500 6.8 0
 strap_fet coarse_cascode pfet_01v8_lvt 5 0.35 240 6.8 0
-strap_fet divider_pfet pfet_01v8_lvt 0.42 20 2100 6.8 0
+strap_fet divider_pfet pfet_01v8_lvt 0.42 2 300 6.8 0
 
 # amplifier tails and pairs 5.6 um high
 strap_fet amp_tail nfet_01v8_lvt 0.42 8 900 5.6 0
