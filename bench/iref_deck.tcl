@@ -3,8 +3,9 @@ namespace eval iref {
     variable coarse_ratios [list 0 [expr {13 / 19.0}] 2 [expr {13 / 10.0}] 3 [expr {13 / 8.0}]]
     variable default_rtrim 1
     variable default_code 16
-    # a drift of 150 ppm/C is 0.35 % over 23 C, within the op's default reltol of 1e-3
-    variable dc_options "reltol=1e-6 abstol=1e-15 vntol=1e-9"
+    # a drift of 150 ppm/C is 0.35 % over 23 C, within the op's default reltol of 1e-3;
+    # abstol or vntol below their defaults let the op settle on points that break KCL at VNB
+    variable dc_options "reltol=1e-6"
     # trapezoidal integration leaves IOUT alternating between two values after the ramp
     variable ramp_options "method=gear"
 }

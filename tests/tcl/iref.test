@@ -157,7 +157,7 @@ proc deck_text {supply} {
 }
 
 test iref-deck-1 {an operating point deck carries tight tolerances, a ramped supply gear integration} -body {
-    list [regexp -line {^\.option reltol=1e-6 } [deck_text {}]] \
+    list [regexp -line {^\.option reltol=1e-6$} [deck_text {}]] \
         [regexp -line {^\.option method=gear$} [deck_text [list "dc 1.2 pwl(0 0 1u 1.2)"]]] \
         [regexp -line {^vdd avdd 0 dc 1.2$} [deck_text {}]]
 } -result {1 1 1}
