@@ -148,7 +148,8 @@ trim_msb_halved_monotonic runs it.
 Results
 -------
 
-The figures below are from `signoff run signoff/tvc.toml` on the extracted tvc_iref.
+The figures below are from `signoff sim signoff/tvc.toml iref dac tempco_card startup` on the
+extracted tvc_iref at commit aea321c.
 
 .. list-table:: DAC bench, extracted
    :header-rows: 1
@@ -159,20 +160,20 @@ The figures below are from `signoff run signoff/tvc.toml` on the extracted tvc_i
      - Least step (LSB)
      - Span
    * - tt
-     - TT_IOUT
-     - TT_COARSE
-     - TT_STEP
-     - TT_SPAN
+     - 3.989
+     - 0.054
+     - 0.998
+     - 3.558
    * - ss_1v1_0c
-     - SS_IOUT
-     - SS_COARSE
-     - SS_STEP
-     - SS_SPAN
+     - 4.131
+     - 0.081
+     - 0.999
+     - 3.557
    * - ff_1v3_50c
-     - FF_IOUT
-     - FF_COARSE
-     - FF_STEP
-     - FF_SPAN
+     - 3.843
+     - 0.037
+     - 0.997
+     - 3.559
 
 .. list-table:: Drift, extracted (ppm/C; IOUT the worst coarse setting)
    :header-rows: 1
@@ -183,26 +184,30 @@ The figures below are from `signoff run signoff/tvc.toml` on the extracted tvc_i
      - IU under the card
      - IOUT under the card
    * - tt
-     - TT_IU
-     - TT_DRIFT
-     - TT_CIU
-     - TT_CARD
+     - 40.9
+     - 47.2
+     - 29.7
+     - 40.9
    * - ss_1v1_0c
-     - SS_IU
-     - SS_DRIFT
-     - SS_CIU
-     - SS_CARD
+     - 122.0
+     - 141.1
+     - 41.0
+     - 55.3
    * - ff_1v3_50c
-     - FF_IU
-     - FF_DRIFT
-     - FF_CIU
-     - FF_CARD
+     - 115.6
+     - 106.0
+     - 67.2
+     - 59.3
 
-The chain from IU to IOUT adds 5 ppm/C to 30 ppm/C to IU's own drift, so IOUT's drift at
-ss_1v1_0c follows the core's (IU rises by 122 ppm/C from 27 C to 50 C there). The benches
+The chain from IU to IOUT moves IU's own drift by -10 ppm/C to +20 ppm/C, so IOUT's drift
+at ss_1v1_0c follows the core's (IU rises by 122 ppm/C from 27 C to 50 C there) and keeps
+9 ppm/C of margin. The benches
 find each operating point at a reltol of 1e-6. At the default 1e-3 the follower's current
 moved by up to 0.3 % with the load on IU, which is as much as the drift being measured; the
-first design's IU read 178 ppm/C at ff_1v3_50c that way and 114 ppm/C at 1e-6.
+first design's IU read 178 ppm/C at ff_1v3_50c that way and 114 ppm/C at 1e-6. The other
+tolerances stay at their defaults: with abstol at 1e-15 or vntol at 1e-9 the op at
+ss_1v1_0c, 26 C to 27 C and RTRIM = 3 settled on a point whose currents into VNB did not sum
+to zero (0.5 uA short), and IOUT read 1.6 uA instead of 6.8 uA.
 
 Drift attempts on the first design
 ----------------------------------
