@@ -1040,8 +1040,9 @@ Review of the first design
 A reader who had no part in the first design (self-cascoded 0.5/0.35 pfet units, 40 on IU
 and 19 outputs under replica-biased 4/1 outer cascodes, RTRIM switching groups of 3 outputs
 at their outer gates, DAC units 1.5/8 under 4/1) reviewed it at commit e6c0738 on the
-schematic, with the iref, dac and tempco_card benches at the three CI corners, decks of
-their own and kit mismatch with seeds 1 to 10 at tt. Its findings are condensed below.
+schematic, with decks of their own at the three CI corners and kit mismatch with seeds 1 to
+10 at tt. The table condenses the findings of that report, whose full text is not kept
+here.
 
 .. list-table::
    :header-rows: 1
