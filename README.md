@@ -161,14 +161,19 @@ about 100 nA for each um of width and one of L = 1 um about 1 nA, against a stat
 | logic_dff | rising-edge flop, transmission-gate master and slave, clear and set active low |
 | logic_arm | power-up latch with two MIM capacitors, cleared by RST |
 
-Input timing at ss_1v1_0c, from the review of the control logic (schematic, before the
-changes for the extracted row) and the extracted row where stated:
+Input timing of the block as built. The START, STOP row is for ss_1v1_0c and comes from the
+review of the control logic, on the schematic before the changes for the extracted row,
+except the 0.6 ns STOP pulse, which is extracted. The next two rows are for the extracted
+tvc_logic. The gap and the widths that work there are those of the logic bench, which holds
+them at the three CI corners (`signoff sim signoff/tvc.toml logic` at 7ff62a4, no sequence
+off the table), and the shorter cases named beside them fail. The last row is the ramp
+core's rule H3 (design review, Reset and steering held on until START).
 
 | Input | Requirement |
 |---|---|
 | START, STOP | high for 3 ns and 2 ns for the steering delay to settle within 0.05 ns; shorter pulses are caught down to 0.8 ns (START) and 0.6 ns (STOP, extracted) but switch later |
-| STOP before START | at least 3 ns, or the START is taken and the channel holds without a ramp |
-| RST | high for 2.5 ns from the holding state, and 18 ns after power-up, when the latch must flip |
+| STOP before START | A START 200 ns after STOP is ignored. A START 3 ns after STOP is taken at the three CI corners, and the channel then holds without a ramp. |
+| RST | High for 200 ns from the holding state, or for 300 ns starting 500 ns after the end of a 1 us supply ramp, arms the channel. At ss_1v1_0c a RST of 2.5 ns from the holding state, or of 18 ns after power-up, does not arm it, and the next START is ignored. |
 | START after RST | 250 ns, so that the array and the ramp cascode's source settle |
 
 The logic bench (bench/logic.tcl) ramps AVDD from 0 V in 1 us with RST low and runs a fixed
