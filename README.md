@@ -161,13 +161,14 @@ about 100 nA for each um of width and one of L = 1 um about 1 nA, against a stat
 | logic_dff | rising-edge flop, transmission-gate master and slave, clear and set active low |
 | logic_arm | power-up latch with two MIM capacitors, cleared by RST |
 
-Input timing of the block as built. The START, STOP row is for ss_1v1_0c and comes from the
-review of the control logic, on the schematic before the changes for the extracted row,
-except the 0.6 ns STOP pulse, which is extracted. The next two rows are for the extracted
-tvc_logic. The gap and the widths that work there are those of the logic bench, which holds
-them at the three CI corners (`signoff sim signoff/tvc.toml logic` at 7ff62a4, no sequence
-off the table), and the shorter cases named beside them fail. The last row is the ramp
-core's rule H3 (design review, Reset and steering held on until START).
+The table gives the input timing of the block as built. The START, STOP row is for
+ss_1v1_0c and comes from the review of the control logic, on the schematic before the
+changes for the extracted row, except the 0.6 ns STOP pulse, which is extracted. The next
+two rows are for the extracted tvc_logic. The gap and the widths that work there are those
+of the logic bench, which holds them at the three CI corners
+(`signoff sim signoff/tvc.toml logic` at 7ff62a4, no sequence off the table), and the
+shorter cases named beside them fail. The last row is the ramp core's rule H3 (design
+review, Reset and steering held on until START).
 
 | Input | Requirement |
 |---|---|
